@@ -1,0 +1,138 @@
+=============================
+swadec design review
+=============================
+
+1 Scope
+=======
+
+The plan of the macro was reviewed twice before design work, against the
+specification alone, by working concrete failing cases through it. DR-1 to
+DR-8 come from the first review and DR-9 to DR-12 from the second. Every case
+below held for the plan as written and changed it. No limit of the
+specification was eased for any of them. The results are from the first cut,
+on the schematic with estimated wire loads, and name the run that gave them.
+
+2 Findings
+==========
+
+The table gives each case, its severity, the fix and the test or run that
+covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result so far
+   * - DR-1
+     - One precharge slot at ss/-40 C/1.62 V left the selected line below the
+       line amplifier's trip point, so in low power no word line opened.
+     - high
+     - Precharge sized at ss and sf for a line 150 mV plus 3 sigma above the
+       trip point after one slot, trip point at least 300 mV above ground at
+       ff, trip devices lengthened for a sigma under 20 mV.
+     - dec_block at ss, sf and ff (row dec_line_margin, dec_trip_level):
+       margin 963 mV at ss and 1066 mV at sf, trip point 806 mV at ff and
+       672 mV at ff/85 C/1.62 V, trip sigma 14.5 mV (30 samples at ss).
+       read_lp and pattern at every corner: see the datasheet.
+   * - DR-2
+     - The read-access budget used a typical clock-to-output, so sae reached
+       the amplifiers about 1.5 ns after the 6 ns edge at ss and access came
+       to 7.9 to 8.4 ns.
+     - high
+     - sae is a clock-gated pulse from a kit clock gate fed from the clock pin
+       ahead of the tree and armed one slot early, simulated in transistors;
+       the other controls carry the 1.2 ns routed delay in d_cosim.
+     - read_fast and read_lp at ss (rows read_access_fast, read_access_lp):
+       see the datasheet. The delay stays 1.2 ns until the sequencer flow
+       reports its own (DR-10).
+   * - DR-3
+     - Global precharge and discharge wires over 16 rows and evaluate-gated
+       LSB columns cost about 240 fJ, a ratio of 50 to 62%.
+     - high
+     - Precharge, evaluate and discharge gated per MSB group; LSB columns
+       static over an access; both decoders budgeted wire by wire.
+     - dec_energy at tt (row decoder_energy_ratio): 64.0%, not met. dec_ctl
+       alone draws 274 fJ of 376 fJ against 588 fJ for the reference. The
+       row is pending with its figure.
+   * - DR-4
+     - Default adc_bridge thresholds turned each clock edge into two Verilog
+       edges, so the slot ring advanced twice per clock.
+     - medium
+     - Every adc_bridge thresholds at VDD/2 of the corner with in_low equal
+       to in_high and 1 ps delays; the control delay lives in d_cosim alone.
+     - seq_cosim at tt (rows seq_slot_advance, seq_glitches): one slot
+       advance per clock, no glitch, clk to dpre_b 1.40 ns. The same bench
+       with the default bridges gave 1.87 advances per clock.
+   * - DR-5
+     - Address and precharge switched on the same edge, so at ff a line of
+       the next group could precharge and open a second word line.
+     - medium
+     - Request, mode, address and data are sampled at the edge that opens
+       the last slot of the previous access, while ddis holds every line low.
+     - read_fast and read_lp print wl_open_max (rows wl_open_fast,
+       wl_open_lp) with 1111 to 0000 and 0111 to 1000 among the reads: 1 at
+       tt; every corner in the datasheet.
+   * - DR-6
+     - A binary slot counter or slot compares before each control has
+       negative slack at ss_n40C_1v60, and the stock flow times only tt.
+     - medium
+     - One-hot slot ring for each mode, one flip-flop a control with at most
+       one gate ahead; the flow runs slow and fast corners.
+     - seq_flow is not built yet (pending). The RTL has the one-hot rings
+       and one flip-flop a control.
+   * - DR-7
+     - 64 accesses in each mode take 15 to 19 minutes a run, over the CI
+       budget.
+     - medium
+     - pattern covers every word in fast mode and one row group in low
+       power with mode changes, timed at ss; the full pattern is a make
+       target.
+     - pattern at ss timed in the bench header; see the datasheet for the
+       whole CI time.
+   * - DR-8
+     - The standby row read all supplies, while the sequencer runs as RTL;
+       the bitcells alone leak 0.5 to 0.8 uA at ff/85 C.
+     - low
+     - The row names the analog macro (VDD and VDDD); the sequencer's
+       leakage is quoted from its Liberty.
+     - standby at ff: 5.96 uA (VDD 5.79 uA, VDDD 0.16 uA) against the 1 uA
+       stretch row, not met.
+   * - DR-9
+     - Only one decoder row was to be drawn, so a fault where mirrored rows
+       abut, or a row-specific tap, would pass every check, and the column
+       and group wires would stay estimates.
+     - high
+     - The drawn core is all 16 mirrored rows with their column and group
+       wires and taps, checked by DRC and LVS as a stack, and its extraction
+       is what the macro and energy benches simulate.
+     - Not built yet: listed as dec_core in the pending list.
+   * - DR-10
+     - The read benches drive the clock gate straight from the bench clock,
+       while clock-tree synthesis can put tree buffers ahead of it; two
+       buffers at ss make access 7.6 ns.
+     - high
+     - The gate stays ahead of the tree in the flow, clk to sae is
+       constrained at ss and reported, and the read benches use the routed
+       clock path.
+     - Not built yet: the rule is in the seq_flow entry of the pending
+       list. The read benches still drive the gate from the clock pin.
+   * - DR-11
+     - An energy window from slot 0 misses the address switching of the new
+       access, so 1111 to 0000 reads about 27% for a decoder that costs 36%.
+     - medium
+     - Both decoders, and the model, integrate 25 slots from the edge that
+       samples the new address to the next such edge.
+     - dec_energy integrates from the edge opening slot 24 of the previous
+       access, 50 ns to 100 ns. The model is not built yet.
+   * - DR-12
+     - Group wires were loaded as 11 um, but the group that lies farthest
+       from dec_ctl needs 44 um, which adds up to 64 fJ an access.
+     - medium
+     - dec_ctl sits below row 0, and each group wire carries its full run
+       to the far row of its group, (4g + 4) x 2.72 um.
+     - dec_sa carries 2.2, 4.4, 6.5 and 8.7 fF on the wires of groups 0 to
+       3; dec_energy at tt includes them (64.0%).

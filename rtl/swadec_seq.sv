@@ -1,0 +1,99 @@
+// ============================================================================
+// swadec_seq.sv -- slot sequencer of the swadec SRAM macro
+// ============================================================================
+
+`timescale 1ns / 1ps
+
+module swadec_seq (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        req,
+    input  logic        we,
+    input  logic        mode,
+    input  logic [3:0]  addr,
+    input  logic [15:0] din,
+    output logic [3:0]  a,
+    output logic        dpre_b,
+    output logic        ddis,
+    output logic        wle,
+    output logic        wde,
+    output logic        sae_en,
+    output logic        blpre_b,
+    output logic [15:0] d
+);
+
+    // Slot rings and request state
+    logic [4:0]  fast_slot;
+    logic [24:0] low_slot;
+    logic        idle;
+    logic        start;
+    logic        low_power;
+    logic        write_access;
+
+    // Inputs are taken at the edge that opens the last slot of an access,
+    // or at any edge while idle, so the decoder inputs settle under ddis.
+    logic sample;
+    logic accept;
+
+    assign sample = fast_slot[3] | low_slot[23] | idle;
+    assign accept = sample & req;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            fast_slot <= '0;
+            low_slot  <= '0;
+            idle      <= 1'b1;
+            start     <= 1'b0;
+        end else begin
+            fast_slot <= {fast_slot[3:0], start & ~low_power};
+            low_slot  <= {low_slot[23:0], start &  low_power};
+            idle      <= ((fast_slot[4] | low_slot[24]) & ~start) | (idle & ~req);
+            start     <= accept;
+        end
+    end
+
+    // Sampled request
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            low_power    <= 1'b0;
+            write_access <= 1'b0;
+            a            <= '0;
+        end else if (accept) begin
+            low_power    <= mode;
+            write_access <= we;
+            a            <= addr;
+        end
+    end
+
+    // Write data is held over reads to keep the data pins quiet.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            d <= '0;
+        else if (accept & we)
+            d <= din;
+    end
+
+    // Control flip-flops
+    // start marks the slot ahead of slot 0 in either mode. blpre_b is low
+    // wherever ddis is high and in slot 0, so it needs no slot decode.
+    // sae_en leads sae by one slot because the kit clock gate latches it in
+    // the low half of the clock ahead of the sae slot.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            dpre_b  <= 1'b1;
+            ddis    <= 1'b1;
+            blpre_b <= 1'b0;
+            wle     <= 1'b0;
+            wde     <= 1'b0;
+            sae_en  <= 1'b0;
+        end else begin
+            dpre_b  <= ~(start | fast_slot[0]);
+            ddis    <= fast_slot[3] | low_slot[5] | (ddis & ~start);
+            blpre_b <= ~(fast_slot[3] | low_slot[5] | ddis | start);
+            wle     <= fast_slot[1] | low_slot[2];
+            wde     <= (fast_slot[1] | low_slot[2]) & write_access;
+            sae_en  <= (fast_slot[1] | low_slot[3]) & ~write_access;
+        end
+    end
+
+endmodule

@@ -1,0 +1,15 @@
+* read_fast -- fast-mode reads of 0 and 1 on every bit
+* Timing at ss: (to be recorded)
+
+vclken clk_enable 0 {vdd}
+
+.include $ROOT/tb/macro_bench.sp
+.model stim_source d_source(input_file="$ROOT/build/vectors/read_fast.vec")
+
+.tran 0.1n 108n
+.control
+run
+write read_fast.raw
+quit
+.endc
+.end

@@ -1,0 +1,88 @@
+# swadec
+
+swadec is a 16-word by 16-bit single-port SRAM macro for a SKY130
+microcontroller. It is built at transistor level on nfet_01v8 and pfet_01v8,
+with a SystemVerilog sequencer that divides a 500 MHz clock into 2 ns slots.
+Its row decoder is a selective-precharge sense-amplifier decoder: only the four
+decoder lines that share the address MSBs are precharged, and a five-transistor
+amplifier on each line pulls the selected one to the decoder rail. A mode pin
+selects fast operation (an access every five slots, 100 MHz) or low-power
+operation (an access every 25 slots, 20 MHz).
+
+```
+ clk rst_n mode req we addr din                                      VDDD   VDD
+        |                                                              |      |
+ +------v------+ a[3:0] dpre_b ddis +-----------------+ dec[15:0] +-----------+  wl[15:0] +----------------+
+ | swadec_seq  |------------------->| dec_sa (VDDD)   |---------->| wl_driver |---------->| array 16 x 16  |
+ | 2 ns slots  | wle, a[1:0]        | dec_ctl + 16 x  |  wle_j    | NAND2+INV |           | bitcell (6T)   |
+ |             |------------------------> wle_decode ------------>|   x16     |           +-------+--------+
+ |             | sae_en -> clock gate -> sae                                        bl, blb x16  |
+ |             | blpre_b wde d[15:0]                                        +-----------------v--+
+ |             |----------------------------------------------------------->| bl_precharge x16   |
+ +-------------+                                                            | write_driver x16   |
+                                                                            | sense_amp x16      |--> q[15:0]
+                                                                            +--------------------+
+```
+
+## Results
+
+The table gives the figures of the first cut. Every figure is from the
+schematic with estimated wire loads; no block is drawn yet, so none is from an
+extracted layout. Each names the bench and corner of the `signoff` run that
+made it. The datasheet (doc/datasheet.rst) has the full table.
+
+| Row | Limit | Figure | Run | Status |
+|---|---|---|---|---|
+| Read access, fast | at most 7.5 ns at ss | 6.64 ns at tt | read_fast, tt | see datasheet for ss |
+| Read access, low power | at most 12 ns at ss | 10.65 ns at tt | read_lp, tt | see datasheet for ss |
+| Bitline differential at sae, fast | at least 120 mV | 1726 mV at tt | read_fast, tt | met at tt |
+| Bitline differential at sae, low power | at least 120 mV | 1752 mV at tt | read_lp, tt | met at tt |
+| Pattern bit errors | 0 | 0 at tt | pattern, tt | met at tt |
+| Decoder energy, 1111 to 0000 | at most 40% | 64.0% | dec_energy, tt | not met, pending |
+| Supply power, fast | at most 700 uW | 319 uW | power_fast, tt | met |
+| Sense-amplifier offset, 3 sigma | at most 60 mV | 20.8 mV | sa_offset, ss, 50 samples | met |
+| Standby current (stretch) | at most 1 uA | 5.96 uA | standby, ff | not met, stretch |
+
+## Set-up
+
+Two commands do all the set-up on a fresh machine. The first runs the main job,
+the pattern bench at tt, and prints its result. The second runs the tests.
+
+    make pattern
+    make test
+
+Both build what they need first: a Python virtual environment from
+requirements.txt, the sequencer's Icarus image from rtl/, and the access
+vectors of the benches. `.ci/run` calls `make test` and then runs
+`signoff run` on each configuration in signoff/.
+
+## Required tools
+
+The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, the
+sky130A PDK under `$PDK_ROOT`, and `signoff`, the sign-off command of the
+project. `signoff` runs the benches at every corner and judges each figure
+against the limits. Only a run whose last line is `SIGNOFF PASS` is signed off.
+While rows stand in signoff/pending the verdict is `SIGNOFF OPEN`.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| cells/ | One SPICE subcircuit a leaf, and the levels dec_sa, array, column and swadec (array, dec_sa and swadec are typed out by the scripts beside them) |
+| rtl/ | The sequencer, swadec_seq.sv |
+| tb/ | Benches, the co-simulation harness and the access vector generator |
+| swadec/ | Measurement code: raw files, energy, worst-case pick, area, macro figures |
+| signoff/ | Configuration, the locked limits and the pending list |
+| tests/ | pytest tests, test inputs (cases/) and planted faults (faults/) |
+| doc/ | Datasheet, design review, design notes and plots |
+
+## Make targets
+
+| Target | Action |
+|---|---|
+| `make pattern` | Pattern bench at tt (`CORNER=ss` for another corner) |
+| `make test` | pytest |
+| `make signoff` | `signoff run` on signoff/swadec.toml |
+| `make read_fast` and the other bench names | One bench at `CORNER` |
+| `make pattern_full` | The full two-mode pattern on every word, outside CI |
+| `make area` | Device area of every cell |
