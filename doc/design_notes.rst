@@ -42,16 +42,31 @@ figures with estimated wire loads.
 =========
 
 2.1 Energy ratio above the 40% limit
-  dec_energy at tt gives 64.0% (376 fJ against 588 fJ). The reference is
-  cheaper than planned because a decoder line is about 5.3 fF, not 10 fF,
-  while dec_ctl draws 274 fJ of the 376 fJ: 116 fJ on the address change (58
+  dec_energy at tt gave 64.0% (376 fJ against 588 fJ) in the first
+  netlist. The reference is cheaper than planned because a decoder line is
+  about 5.3 fF, not 10 fF, while dec_ctl draws 274 fJ of the 376 fJ: 116 fJ on the address change (58
   fJ of it in the two LSB column wires that switch) and 156 fJ in the group 0
   controls. Three recorded attempts: the first netlist gave 67.2%, true
   address literals from the pins gave 64.0% (kept), and wider NOR3 PMOS gave
   65.5% (reverted). A scratch variant with one LSB column a code, the
   pull-down returned to the amplifier column, gave 57.0% and works at tt, but
   it changes the row structure and needs its own design review, so it is not
-  in the design. The row stays open with its figure.
+  in the design.
+
+  Three further attempts on dec_ctl alone: shared footers on the group
+  enables with rebuilt LSB columns gave 63.8% (not kept), a shorter group
+  chain with dpre_b and ddis wired straight into the groups gave 57.3%, and
+  the same chain with those pins buffered inside dec_ctl gave 64.6%. The
+  57.3% moved gate charge from VDDD onto the sequencer's pin buffers, which
+  the bench does not meter, so it was rejected: each decoder's input pins
+  must see one gate, as nor_dec's do. One shared footer NMOS and header PMOS
+  for the pre input of the group gates, which conduct only in the selected
+  group, gave 63.7% and is kept. The rows (101 to 103 fJ), the two column
+  wires and the selected group's three wires with their row loads (about 150
+  fJ of dec_ctl) put e_sa near 255 fJ, about 43%, even if every other gate of
+  dec_ctl drew nothing, so the limit needs a change to the architecture (the
+  row structure or the column swing) and its own design review. The row
+  stays open with its figure.
 
 2.2 Trip-point sigma too high
   Trip devices at L = 0.15 um gave a trip-point sigma of 28 mV at ss (30
@@ -88,3 +103,12 @@ figures with estimated wire loads.
   read_fast run took 6 minutes at tt with trtol at 1 (ngspice lowers it once
   XSPICE parts are present) and no device bypass. Device bypass and trtol at 7
   bring it to under 3 minutes with figures within 0.3%.
+
+4.2 Pattern run over its time budget
+  The pattern bench (1538 ns, 88 accesses) took 19 minutes at ss on one
+  thread with seven other runs on the machine, against the 8 minutes planned.
+  The clock edges set the time step, about 18 steps a 2 ns period whether the
+  macro is busy or idle, and each step costs about 40 ms on 2,700 devices. A
+  sine clock would halve the steps but lost edges (note 3.3). No fix is in
+  yet; the bench time-out is 60 minutes, so the function rows still run in
+  full.

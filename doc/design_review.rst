@@ -55,8 +55,8 @@ covers it.
      - high
      - Precharge, evaluate and discharge gated per MSB group; LSB columns
        static over an access; both decoders budgeted wire by wire.
-     - dec_energy at tt (row decoder_energy_ratio): 64.0%, not met. dec_ctl
-       alone draws 274 fJ of 376 fJ against 588 fJ for the reference. The
+     - dec_energy at tt (row decoder_energy_ratio): 63.7%, not met. dec_ctl
+       alone draws 271 fJ of 374 fJ against 587 fJ for the reference. The
        row is pending with its figure.
    * - DR-4
      - Default adc_bridge thresholds turned each clock edge into two Verilog
@@ -91,8 +91,9 @@ covers it.
      - pattern covers every word in fast mode and one row group in low
        power with mode changes, timed at ss; the full pattern is a make
        target.
-     - pattern at ss timed in the bench header; see the datasheet for the
-       whole CI time.
+     - pattern at ss took 19 minutes on one thread with seven other runs on
+       the machine, against the 8 minutes planned, with no bit error. The
+       target is not met; the whole CI time is given in the datasheet.
    * - DR-8
      - The standby row read all supplies, while the sequencer runs as RTL;
        the bitcells alone leak 0.5 to 0.8 uA at ff/85 C.
@@ -135,4 +136,4 @@ covers it.
      - dec_ctl sits below row 0, and each group wire carries its full run
        to the far row of its group, (4g + 4) x 2.72 um.
      - dec_sa carries 2.2, 4.4, 6.5 and 8.7 fF on the wires of groups 0 to
-       3; dec_energy at tt includes them (64.0%).
+       3; dec_energy at tt includes them (63.7%).

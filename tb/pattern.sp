@@ -1,5 +1,7 @@
 * pattern -- pattern and complement in both modes
-* Timing at ss: (to be recorded)
+* One run at ss took 19 minutes on one thread, with seven other runs
+* sharing the machine, against the 8 minutes planned; the run is bound by
+* about 18 time steps a clock period on 2,700 devices.
 
 vclken clk_enable 0 {vdd}
 

@@ -1,5 +1,4 @@
 * power_fast -- 40 random fast-mode accesses
-* Timing at ss: (to be recorded)
 
 vclken clk_enable 0 {vdd}
 

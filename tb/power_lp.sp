@@ -1,5 +1,4 @@
 * power_lp -- 20 random low-power accesses
-* Timing at ss: (to be recorded)
 
 vclken clk_enable 0 {vdd}
 

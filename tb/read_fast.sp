@@ -1,5 +1,4 @@
 * read_fast -- fast-mode reads of 0 and 1 on every bit
-* Timing at ss: (to be recorded)
 
 vclken clk_enable 0 {vdd}
 

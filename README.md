@@ -38,7 +38,7 @@ made it. The datasheet (doc/datasheet.rst) has the full table.
 | Bitline differential at sae, fast | at least 120 mV | 1726 mV at tt | read_fast, tt | met at tt |
 | Bitline differential at sae, low power | at least 120 mV | 1752 mV at tt | read_lp, tt | met at tt |
 | Pattern bit errors | 0 | 0 at tt | pattern, tt | met at tt |
-| Decoder energy, 1111 to 0000 | at most 40% | 64.0% | dec_energy, tt | not met, pending |
+| Decoder energy, 1111 to 0000 | at most 40% | 63.7% | dec_energy, tt | not met, pending |
 | Supply power, fast | at most 700 uW | 319 uW | power_fast, tt | met |
 | Sense-amplifier offset, 3 sigma | at most 60 mV | 20.8 mV | sa_offset, ss, 50 samples | met |
 | Standby current (stretch) | at most 1 uA | 5.96 uA | standby, ff | not met, stretch |
