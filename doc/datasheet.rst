@@ -73,55 +73,90 @@ after their edge, and sae leaves a kit clock gate driven from the clock pin.
 4 Characteristics
 =================
 
-The table gives each row of the specification with its figure. The corner
-names are those of the sign-off configuration: tt (1.8 V, 25 C), ss and sf
-(1.62 V, -40 C), ff and fs (1.98 V, 85 C).
+The table gives each row of the specification with its worst figure over the
+corners that the row names, from one whole ``signoff run`` of the sign-off
+configuration in a clean clone. The corner names are those of the
+configuration: tt (1.8 V, 25 C), ss and sf (1.62 V, -40 C), ff and fs (1.98
+V, 85 C). Every figure is from the schematic.
 
 .. list-table::
    :header-rows: 1
 
    * - Row
      - Limit
-     - Figure (schematic)
-     - Run
+     - Worst figure (schematic)
+     - Range over corners
    * - Read access, fast mode
      - at most 7.5 ns at ss
-     - 6.64 ns at tt
-     - read_fast, tt
+     - 7.03 ns at ss
+     - 6.50 ns (ff) to 7.03 ns (ss)
    * - Read access, low-power mode
      - at most 12 ns at ss
-     - 10.65 ns at tt
-     - read_lp, tt
+     - 11.02 ns at ss
+     - 10.50 ns (ff) to 11.02 ns (ss)
    * - Bitline differential at sae, fast
      - at least 120 mV
-     - 1726 mV at tt
-     - read_fast, tt
+     - 1548 mV at ss
+     - 1548 to 1886 mV
    * - Bitline differential at sae, low power
      - at least 120 mV
-     - 1752 mV at tt
-     - read_lp, tt
+     - 1594 mV at ss
+     - 1594 to 1987 mV
+   * - Pattern bit errors, tt without mismatch
+     - 0
+     - 0
+     -
+   * - Pattern bit errors, five corners, 2 samples each
+     - 0
+     - 0
+     - smallest bitline differential 1114 mV (ss, sample 2)
    * - Decoder energy, 1111 to 0000, against nor_dec
      - at most 40%
      - 63.7% (374 fJ against 587 fJ, dec_ctl 271 fJ)
-     - dec_energy, tt
-   * - Supply power, fast, random reads and writes
+     - tt only
+   * - Supply power, fast mode, random reads and writes
      - at most 700 uW
-     - 319 uW
-     - power_fast, tt
-   * - Sense-amplifier offset, 3 sigma
+     - 318 uW
+     - tt only
+   * - Supply power, low-power mode, random reads and writes
+     - at most 150 uW
+     - 63.2 uW
+     - tt only
+   * - Sense-amplifier offset, 3 sigma about the mean
      - at most 60 mV
-     - 20.8 mV
-     - sa_offset, ss, 50 samples
+     - 21.0 mV
+     - ss, 50 samples
    * - Standby current, VDD and VDDD (stretch)
      - at most 1 uA
      - 5.96 uA (VDD 5.79 uA, VDDD 0.16 uA)
-     - standby, ff
+     - ff only
+
+Access time from the edge that samples the address is 2 ns longer than the
+figures above. The read_fast and read_lp runs give one word line an access at
+every corner. The bitline differential is far above its limit because a read
+current of 97 uA at ss discharges the low bitline before sae.
+
+The figure shows a fast-mode read of word 0 after a read of word 15 (1111 to
+0000), from the read_fast run at tt on the schematic. The word line opens 1.2
+ns into slot 2 plus the decoder and driver delay, sae fires in the first half
+of slot 3, and q follows about 0.2 ns later.
+
+.. figure:: plots/read_fast_tt.png
+
+   Fast-mode read at tt (read_fast, schematic).
+
+The full two-mode pattern (``make pattern_full``: pattern and complement on
+every word, in fast mode and then in low-power mode, 128 accesses) is not part
+of CI. Its one run, at tt on the schematic with the first dec_ctl netlist
+(before the shared pre devices of design note 2.1), gave no bit error, a
+smallest bitline differential of 1726 mV at sae and one word line an access.
+It took 46 minutes on one thread with other runs on the machine.
 
 5 Block figures
 ===============
 
-The block benches give the design margins below, each against the target of
-the plan rather than a limit of the specification.
+The block benches give the design margins below, each against a design target
+rather than a limit of the specification, from the same run.
 
 .. list-table::
    :header-rows: 1
@@ -132,16 +167,16 @@ the plan rather than a limit of the specification.
      - Run
    * - Selected line above trip point after one precharge slot
      - 210 mV
-     - 963 mV at ss
-     - dec_block, ss
+     - 965 mV at ss, 1066 mV at sf
+     - dec_block, ss and sf
    * - Line amplifier trip point above ground
-     - 300 mV
-     - 656 mV at ss, 806 mV at ff
-     - dec_block
+     - 300 mV at ff
+     - 806 mV at ff
+     - dec_block, ff
    * - Bitcell read current
      - 15 uA at ss
-     - 97 uA at ss, 149 uA at sf
-     - column_rw
+     - 97 uA at ss
+     - column_rw, ss
    * - Write from word-line rise
      - 0.5 ns at sf
      - 0.128 ns at sf
@@ -174,6 +209,13 @@ nor_dec         130    45.1
 
 7 Open items
 ============
+
+The macro has no feedback amplifier and no self-biased block, so no stability
+or start-up row applies.
+
+The whole clean-clone CI run, with the figures above, took 45 minutes on 8
+cores, over the 30 minutes planned. The pattern bench alone takes about 19
+minutes a run at ss (design note 4.2).
 
 signoff/pending lists every row that is not met and every part not built. The
 decoder energy ratio is not met. The energy model, the sequencer's Icarus

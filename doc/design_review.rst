@@ -37,7 +37,9 @@ covers it.
      - dec_block at ss, sf and ff (row dec_line_margin, dec_trip_level):
        margin 963 mV at ss and 1066 mV at sf, trip point 806 mV at ff and
        672 mV at ff/85 C/1.62 V, trip sigma 14.5 mV (30 samples at ss).
-       read_lp and pattern at every corner: see the datasheet.
+       read_lp at every corner in the clean-clone sign-off run: no bit
+       error, 11.02 ns at ss; pattern at every corner with 2 mismatch
+       samples: no bit error.
    * - DR-2
      - The read-access budget used a typical clock-to-output, so sae reached
        the amplifiers about 1.5 ns after the 6 ns edge at ss and access came
@@ -47,8 +49,9 @@ covers it.
        ahead of the tree and armed one slot early, simulated in transistors;
        the other controls carry the 1.2 ns routed delay in d_cosim.
      - read_fast and read_lp at ss (rows read_access_fast, read_access_lp):
-       see the datasheet. The delay stays 1.2 ns until the sequencer flow
-       reports its own (DR-10).
+       7.03 ns and 11.02 ns in the clean-clone sign-off run, on the
+       schematic. The delay stays 1.2 ns until the sequencer flow reports
+       its own (DR-10).
    * - DR-3
      - Global precharge and discharge wires over 16 rows and evaluate-gated
        LSB columns cost about 240 fJ, a ratio of 50 to 62%.
@@ -75,7 +78,9 @@ covers it.
        the last slot of the previous access, while ddis holds every line low.
      - read_fast and read_lp print wl_open_max (rows wl_open_fast,
        wl_open_lp) with 1111 to 0000 and 0111 to 1000 among the reads: 1 at
-       tt; every corner in the datasheet.
+       all five corners, ff included; pattern gives 1 at every corner too.
+       With the wle gating removed (planted fault wle_ungated) read_fast
+       gives 4.
    * - DR-6
      - A binary slot counter or slot compares before each control has
        negative slack at ss_n40C_1v60, and the stock flow times only tt.
@@ -93,7 +98,8 @@ covers it.
        target.
      - pattern at ss took 19 minutes on one thread with seven other runs on
        the machine, against the 8 minutes planned, with no bit error. The
-       target is not met; the whole CI time is given in the datasheet.
+       whole clean-clone CI run took 45 minutes on 8 cores, against 30
+       minutes planned. Neither target is met.
    * - DR-8
      - The standby row read all supplies, while the sequencer runs as RTL;
        the bitcells alone leak 0.5 to 0.8 uA at ff/85 C.

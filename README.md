@@ -26,22 +26,26 @@ operation (an access every 25 slots, 20 MHz).
 
 ## Results
 
-The table gives the figures of the first cut. Every figure is from the
-schematic with estimated wire loads; no block is drawn yet, so none is from an
-extracted layout. Each names the bench and corner of the `signoff` run that
-made it. The datasheet (doc/datasheet.rst) has the full table.
+The table gives the figures of the first cut from one whole `signoff run` of
+signoff/swadec.toml in a clean clone (`.ci/run`, verdict SIGNOFF OPEN). Every
+figure is from the schematic with estimated wire loads; no block is drawn yet,
+so none is from an extracted layout. The worst corner is named with each
+figure. The datasheet (doc/datasheet.rst) has the block figures.
 
-| Row | Limit | Figure | Run | Status |
-|---|---|---|---|---|
-| Read access, fast | at most 7.5 ns at ss | 6.64 ns at tt | read_fast, tt | see datasheet for ss |
-| Read access, low power | at most 12 ns at ss | 10.65 ns at tt | read_lp, tt | see datasheet for ss |
-| Bitline differential at sae, fast | at least 120 mV | 1726 mV at tt | read_fast, tt | met at tt |
-| Bitline differential at sae, low power | at least 120 mV | 1752 mV at tt | read_lp, tt | met at tt |
-| Pattern bit errors | 0 | 0 at tt | pattern, tt | met at tt |
-| Decoder energy, 1111 to 0000 | at most 40% | 63.7% | dec_energy, tt | not met, pending |
-| Supply power, fast | at most 700 uW | 319 uW | power_fast, tt | met |
-| Sense-amplifier offset, 3 sigma | at most 60 mV | 20.8 mV | sa_offset, ss, 50 samples | met |
-| Standby current (stretch) | at most 1 uA | 5.96 uA | standby, ff | not met, stretch |
+| Row | Limit | Figure, worst corner | Status |
+|---|---|---|---|
+| Read access, fast | at most 7.5 ns at ss | 7.03 ns at ss | met |
+| Read access, low power | at most 12 ns at ss | 11.02 ns at ss | met |
+| Bitline differential at sae, fast | at least 120 mV | 1548 mV at ss | met |
+| Bitline differential at sae, low power | at least 120 mV | 1594 mV at ss | met |
+| Pattern bit errors, tt | 0 | 0 | met |
+| Pattern bit errors, five corners, 2 mismatch samples | 0 | 0 | met |
+| Decoder energy, 1111 to 0000 | at most 40% | 63.7% at tt | not met, pending |
+| Supply power, fast | at most 700 uW | 318 uW at tt | met |
+| Supply power, low power | at most 150 uW | 63.2 uW at tt | met |
+| Sense-amplifier offset, 3 sigma | at most 60 mV | 21.0 mV at ss, 50 samples | met |
+| Standby current (stretch) | at most 1 uA | 5.96 uA at ff | not met, stretch |
+| Energy model, sequencer bench and flow | | not built | pending |
 
 ## Set-up
 
