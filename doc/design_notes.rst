@@ -95,6 +95,11 @@ figures with estimated wire loads.
   in slot 8, which overwrote q. The bench clock is a pulse source again, whose
   breakpoints keep every edge resolved.
 
+3.4 Comparisons in control lines
+  In an ngspice .control block a let line with > or < redirects output, and
+  one run of seq_cosim wrote a file named after the rest of the line. The
+  bench compares with gt and lt.
+
 4 Benches
 =========
 
@@ -112,3 +117,10 @@ figures with estimated wire loads.
   sine clock would halve the steps but lost edges (note 3.3). No fix is in
   yet; the bench time-out is 60 minutes, so the function rows still run in
   full.
+
+4.3 Crossing search that went back in time
+  The first crossing search of swadec/macro.py started at the sample before
+  the start time and could return a crossing earlier than the start, so a
+  loop over successive sae edges found the same edge again. The search now
+  starts at the first sample after the start and never returns a time
+  before it.
