@@ -5,8 +5,8 @@ swadec design review
 1 Scope
 =======
 
-The plan of the macro was reviewed twice before design work, against the
-specification alone, by working concrete failing cases through it. DR-1 to
+The plan of the macro was reviewed twice before design work, from the
+specification and the plan, by working concrete failing cases through it. DR-1 to
 DR-8 come from the first review and DR-9 to DR-12 from the second. Every case
 below held for the plan as written and changed it. No limit of the
 specification was eased for any of them. The results are from the first cut,
