@@ -10,48 +10,52 @@ figures with estimated wire loads.
 ==================
 
 1.1 Sense-amplifier offset that changed sign with the corner
-  A StrongARM latch with a NAND output latch showed 40 to 60 mV of offset with
-  no mismatch at all. The NAND inputs loaded the two latch nodes differently
-  depending on the stored q. Set gates that sit in the same state whatever q
-  holds (NOR with sae_b) brought the systematic offset to about 0.1 mV.
+  A StrongARM latch with a NAND output latch showed 40 to 60 mV of offset
+  with no mismatch at all (sa_offset at each corner, samples off). The NAND
+  inputs loaded the two latch nodes differently depending on the stored q.
+  Set gates that sit in the same state whatever q holds (NOR with sae_b)
+  brought the systematic offset to about 0.1 mV.
 
 1.2 StrongARM offset too large
   With the inputs near VDD the StrongARM input pair has little gain, so the
-  latch NMOS mismatch counts more than one to one (117 mV 3 sigma at ss). The
-  amplifier was changed to a cross-coupled latch that takes the bitlines
-  through PMOS isolation, so the offset is set by the NMOS pair alone.
+  latch NMOS mismatch counts more than one to one (117 mV 3 sigma in
+  sa_offset at ss with mismatch samples). The amplifier was changed to a
+  cross-coupled latch that takes the bitlines through PMOS isolation, so the
+  offset is set by the NMOS pair alone.
 
 1.3 Latch too slow to resolve
   With the latch NMOS at 2/0.5 um a 12 mV input at ss was still unresolved
-  after 0.9 ns, because the regeneration time constant grows with the square
-  of the length. W/L of 3/0.3 um resolves in 0.05 ns.
+  after 0.9 ns in a scratch timing deck of the amplifier, not kept, because
+  the regeneration time constant grows with the square of the length. W/L of
+  3/0.3 um resolves in 0.05 ns.
 
 1.4 Writes too slow at ss and sf
   The first write driver put wde on two stacks of 2 um devices on each side,
   and the wde wire was slow, so the cell's read current pulled the high
-  bitline down before the driver took over (0.73 ns at ss). A NOR-gated single
-  pull-down, with one inverter on wde, writes in 0.205 ns at ss and 0.128 ns
-  at sf (column_rw). A larger wde inverter loaded wde more and was reverted.
+  bitline down before the driver took over (0.73 ns at ss in column_rw). A
+  NOR-gated single pull-down, with one inverter on wde, writes in 0.205 ns
+  at ss and 0.128 ns at sf (column_rw). A larger wde inverter loaded wde
+  more and was reverted.
 
 1.5 Offset bench decision near the flip point
   Near the offset the latch can resolve only after sae falls, so reading q
-  gave a wrong bisection step. The bisection now takes the latch direction at
-  the end of sae.
+  gave a wrong bisection step. The bisection now takes the latch direction
+  at the end of sae.
 
 2 Decoder
 =========
 
 2.1 Energy ratio above the 40% limit
-  dec_energy at tt gave 64.0% (376 fJ against 588 fJ) in the first
-  netlist. The reference is cheaper than planned because a decoder line is
-  about 5.3 fF, not 10 fF, while dec_ctl draws 274 fJ of the 376 fJ: 116 fJ on the address change (58
-  fJ of it in the two LSB column wires that switch) and 156 fJ in the group 0
-  controls. Three recorded attempts: the first netlist gave 67.2%, true
-  address literals from the pins gave 64.0% (kept), and wider NOR3 PMOS gave
-  65.5% (reverted). A scratch variant with one LSB column a code, the
-  pull-down returned to the amplifier column, gave 57.0% and works at tt, but
-  it changes the row structure and needs its own design review, so it is not
-  in the design.
+  dec_energy at tt gave 64.0% (376 fJ against 588 fJ) in the first netlist.
+  The reference is cheaper than planned because a decoder line is about 5.3
+  fF, not 10 fF, while dec_ctl draws 274 fJ of the 376 fJ: 116 fJ on the
+  address change (58 fJ of it in the two LSB column wires that switch) and
+  156 fJ in the group 0 controls. Three recorded attempts: the first netlist
+  gave 67.2%, true address literals from the pins gave 64.0% (kept), and
+  wider NOR3 PMOS gave 65.5% (reverted). A scratch variant with one LSB
+  column a code, the pull-down returned to the amplifier column, gave 57.0%
+  and works at tt, but it changes the row structure and needs its own design
+  review, so it is not in the design.
 
   Three further attempts on dec_ctl alone: shared footers on the group
   enables with rebuilt LSB columns gave 63.8% (not kept), a shorter group
@@ -63,18 +67,19 @@ figures with estimated wire loads.
   for the pre input of the group gates, which conduct only in the selected
   group, gave 63.7% and is kept. The rows (101 to 103 fJ), the two column
   wires and the selected group's three wires with their row loads (about 150
-  fJ of dec_ctl) put e_sa near 255 fJ, about 43%, even if every other gate of
-  dec_ctl drew nothing, so the limit needs a change to the architecture (the
-  row structure or the column swing) and its own design review. The row
+  fJ of dec_ctl) put e_sa near 255 fJ, about 43%, even if every other gate
+  of dec_ctl drew nothing, so the limit needs a change to the architecture
+  (the row structure or the column swing) and its own design review. The row
   stays open with its figure.
 
 2.2 Trip-point sigma too high
   Trip devices at L = 0.15 um gave a trip-point sigma of 28 mV at ss (30
-  samples), against 20 mV. Lengthening them to 0.3 um gives 14.5 mV.
+  samples of the dec_block trip sweep), against 20 mV. Lengthening them to 0.3 um gives 14.5 mV.
 
 2.3 Trip point read high by a ramp
   A 250 ns ramp of the line read the trip point about 35 mV high at ss. The
-  bench now finds it with a DC sweep of a copy of the amplifier in 5 mV steps.
+  bench now finds it with a DC sweep of a copy of the amplifier in 5 mV
+  steps.
 
 3 Sequencer and co-simulation
 =============================
@@ -92,8 +97,8 @@ figures with estimated wire loads.
   A sine bench clock squared by a kit gate halved the run time, but with
   device bypass and trtol at 7 the time step skipped over clock edges, the
   adc bridge saw irregular edges and read_lp at tt fired sae a second time
-  in slot 8, which overwrote q. The bench clock is a pulse source again, whose
-  breakpoints keep every edge resolved.
+  in slot 8, which overwrote q. The bench clock is a pulse source again,
+  whose breakpoints keep every edge resolved.
 
 3.4 Comparisons in control lines
   In an ngspice .control block a let line with > or < redirects output, and
@@ -106,21 +111,21 @@ figures with estimated wire loads.
 4.1 Run time of the whole-macro benches
   The SKY130 models carry their model cards inside each device subcircuit. A
   read_fast run took 6 minutes at tt with trtol at 1 (ngspice lowers it once
-  XSPICE parts are present) and no device bypass. Device bypass and trtol at 7
-  bring it to under 3 minutes with figures within 0.3%.
+  XSPICE parts are present) and no device bypass. Device bypass and trtol at
+  7 bring it to under 3 minutes with figures within 0.3%.
 
 4.2 Pattern run over its time budget
   The pattern bench (1538 ns, 88 accesses) took 19 minutes at ss on one
-  thread with seven other runs on the machine, against the 8 minutes planned.
-  The clock edges set the time step, about 18 steps a 2 ns period whether the
-  macro is busy or idle, and each step costs about 40 ms on 2,700 devices. A
-  sine clock would halve the steps but lost edges (note 3.3). No fix is in
-  yet; the bench time-out is 60 minutes, so the function rows still run in
-  full.
+  thread with seven other runs on the machine, against the 8 minutes
+  planned. The clock edges set the time step, about 18 steps a 2 ns period
+  whether the macro is busy or idle, and each step costs about 40 ms on
+  2,700 devices. A sine clock would halve the steps but lost edges (note
+  3.3). No fix is in yet; the bench time-out is 60 minutes, so the function
+  rows still run in full.
 
 4.3 Crossing search that went back in time
   The first crossing search of swadec/macro.py started at the sample before
   the start time and could return a crossing earlier than the start, so a
   loop over successive sae edges found the same edge again. The search now
-  starts at the first sample after the start and never returns a time
-  before it.
+  starts at the first sample after the start and never returns a time before
+  it.
