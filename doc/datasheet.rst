@@ -190,7 +190,7 @@ rather than a limit of the specification, from the same run.
 ======
 
 The device area below is the sum of gate and diffusion areas from the
-netlists (``make area``), not a drawn footprint.
+schematic netlists (``make area``), not a drawn footprint.
 
 ==============  =====  ==========
 Cell            MOS    Active um2
