@@ -93,11 +93,11 @@ Xld15 wl15 0 wl_load
 * ---------------------------------------------------------------------------
 * Trip point of a copy of the line amplifier
 * ---------------------------------------------------------------------------
-* The copy is held in evaluate with its feedback column low, and its line is
+* The copy has its column high and its group wire high, and its line is
 * swept in DC. The trip point is the line level at which the amplifier's
 * NAND output crosses VDDD/2.
 Vsweep trip_line 0 0
-Xtrip  trip_line VDDD VDDD 0 0 0 VDDD 0 dec_row
+Xtrip  trip_line VDDD VDDD VDDD 0 dec_row
 
 .control
 set num_threads=1
@@ -116,10 +116,11 @@ save v(dpre_b) v(VDD)
 tran 10p 252n 0 50p
 let half = v(VDD)[0] / 2
 
-* selected line of access 1, 2 ns after dpre_b falls and at 6 ns
-meas tran t_pre when v(dpre_b)=half fall=2
-let t_sample = t_pre + 2e-9
-meas tran line_v find v(dec0) at=$&t_sample
+* Access 1 selects line 0. Line 1 shares its group and is precharged alike
+* but has no amplifier to help it, so its level when precharge ends is the
+* level the selected line must carry past the trip point.
+meas tran t_end when v(dpre_b)=half rise=2
+meas tran line_v find v(dec1) at=t_end
 meas tran line_6ns find v(dec0) at=58e-9
 let trip_mv = 1000 * $trip_value
 let margin_mv = 1000 * (line_v - $trip_value)

@@ -9,9 +9,11 @@
 * ---------------------------------------------------------------------------
 * Supplies
 * ---------------------------------------------------------------------------
-* dec_ctl and the 16 rows of dec_sa sit on two sources of the same VDDD
-* voltage so that the control share is metered apart.
+* The rows, the group drivers, the column drivers and the rest of dec_ctl
+* sit on four sources of the same VDDD voltage, so each item is metered apart.
 Vctl   VDDD_CTL 0 {vdec}
+Vgrp   VDDD_GRP 0 {vdec}
+Vcol   VDDD_COL 0 {vdec}
 Vrow   VDDD_ROW 0 {vdec}
 Vref   VREF     0 {vdec}
 Vvdd   VDD      0 {vdd}
@@ -92,7 +94,7 @@ Xld15 wl15 VSS wl_load
 * Decoders
 * ---------------------------------------------------------------------------
 Xsa   a0 a1 a2 a3 dpre_b ddis sa0 sa1 sa2 sa3 sa4 sa5 sa6 sa7 sa8 sa9 sa10
-+ sa11 sa12 sa13 sa14 sa15 VDDD_CTL VDDD_ROW 0 dec_sa_split
++ sa11 sa12 sa13 sa14 sa15 VDDD_CTL VDDD_GRP VDDD_COL VDDD_ROW 0 dec_sa_split
 Xref  a0 a1 a2 a3 dpre_b ddis ref0 ref1 ref2 ref3 ref4 ref5 ref6 ref7 ref8
 + ref9 ref10 ref11 ref12 ref13 ref14 ref15 VREF 0 nor_dec
 
@@ -103,7 +105,8 @@ Xbref ref0 ref1 ref2 ref3 ref4 ref5 ref6 ref7 ref8 ref9 ref10 ref11 ref12
 
 .control
 set num_threads=1
-save i(Vctl) i(Vrow) i(Vref) v(VDDD_CTL) v(VDDD_ROW) v(VREF)
+save i(Vctl) i(Vgrp) i(Vcol) i(Vrow) i(Vref)
++ v(VDDD_CTL) v(VDDD_GRP) v(VDDD_COL) v(VDDD_ROW) v(VREF)
 + v(xbsa.wl0) v(xbsa.wl15) v(xbref.wl0) v(xbref.wl15)
 tran 10p 102n 0 50p
 
