@@ -81,6 +81,35 @@ figures with estimated wire loads.
   bench now finds it with a DC sweep of a copy of the amplifier in 5 mV
   steps.
 
+2.4 Shared precharge and discharge wire that discharged the selected line
+  The first revised row shared one group wire between the precharge PMOS
+  and a discharge NMOS in series with an NMOS on the amplifier output, and
+  took the amplifier enable from a group evaluate wire. During precharge the
+  enable was low, so the amplifier output was high and the discharge stack
+  was armed. When the group wire rose ahead of the evaluate wire, the
+  selected line was discharged and its column was pulled to 0.26 V, so no
+  word line opened (dec_energy at tt, 920 fJ). The enable of each line's
+  amplifier is now its own LSB column, which is high only from slot 0 until
+  ddis and only for the addressed code, so the selected line trips during
+  precharge and blocks its discharge before the group wire rises. No
+  evaluate wire remains.
+
+2.5 Energy of the revised decoder
+  dec_energy at tt, schematic with estimated wire loads, 1111 to 0000 in
+  low power. The pulsed-column decoder with NOR2 group selects and LSB
+  codes drew 286 fJ, 48.7% (rows 87 fJ, columns 53 fJ, group wires 27 fJ,
+  the rest of dec_ctl 120 fJ, of which 52 fJ in the four address
+  complements, 32 fJ in the NOR2 predecode and 38 fJ in the two phase
+  inverters). Lengthening the precharge PMOS to 0.5 um and 1.0 um, to stop
+  the lines short of VDDD, gave 50.5% and 53.1%, because the lines still
+  reached VDDD within the slot while the longer gates loaded the group wire,
+  so it was reverted. Merging the predecode into NAND3 group and column
+  gates removed the select and code nodes and gave 258 fJ, 44.0% (rows 86
+  fJ, columns 56 fJ, group wires 29 fJ, the rest 88 fJ), which is kept.
+  Trip devices of 0.25 um would lighten each line by about 0.3 fF, but gave
+  a trip-point sigma of 20.8 mV (dec_trip at ss, 30 samples) against 20 mV,
+  so they stay at 0.3 um (17.5 mV).
+
 3 Sequencer and co-simulation
 =============================
 

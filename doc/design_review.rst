@@ -5,12 +5,14 @@ swadec design review
 1 Scope
 =======
 
-The plan of the macro was reviewed twice before design work, from the
+The plan of the macro was reviewed before design work, from the
 specification and the plan, by working concrete failing cases through it. DR-1 to
-DR-8 come from the first review and DR-9 to DR-12 from the second. Every case
-below held for the plan as written and changed it. No limit of the
-specification was eased for any of them. The results are from the first cut,
-on the schematic with estimated wire loads, and name the run that gave them.
+DR-8 come from the first review, DR-9 to DR-12 from the second, and DR-13 to
+DR-17 from the review of the revised decoder plan and a check of the corners
+against the kit's models. Every case below held for the plan as written and
+changed it. No limit of the specification was eased for any of them. Each
+result names the run that gave it and whether it is from the schematic or
+the extracted core.
 
 2 Findings
 ==========
@@ -143,3 +145,103 @@ covers it.
        to the far row of its group, (4g + 4) x 2.72 um.
      - dec_sa carries 2.2, 4.4, 6.5 and 8.7 fF on the wires of groups 0 to
        3; dec_energy at tt includes them (63.7%).
+   * - DR-13
+     - The node-by-node floor of the planned decoder (rows, phases and group
+       gates, address complements, one LSB column) lay at 37 to 39% against
+       a 40% limit, so the energy row could pass only with every option that
+       removes a toggled node and light extracted wires.
+     - high
+     - The revised decoder takes those options: one group wire a group, one
+       pulsed column a code that also enables the line amplifier, no
+       evaluate or discharge wire, and the predecode merged into the group
+       and column gates. dec_energy prints each item on its own supply.
+     - dec_energy at tt (row decoder_energy_ratio), schematic with
+       estimated wire loads: 258 fJ, 44.0% (rows 86 fJ, columns 56 fJ,
+       group wires 29 fJ, the rest of dec_ctl 88 fJ). Three recorded
+       attempts on the revised decoder are in the design notes (2.5).
+   * - DR-14
+     - A precharge limiter between the switch and the line fills and
+       empties its own channel every access, which costs more than the
+       lower line level saves.
+     - medium
+     - No limiter: the precharge is a minimum PMOS on the group wire, from
+       VDDD. A weaker precharge PMOS was tried and drew more (design notes
+       2.5).
+     - dec_block (rows dec_line_margin at ss and fs, dec_trip_level at sf
+       and ff), schematic: margin 964 mV at ss and 896 mV at fs, trip point
+       740 mV at sf and 806 mV at ff.
+   * - DR-15
+     - At the end of evaluate the discharge wire could rise while the
+       evaluate wire and the feedback PMOS still held the line, feeding
+       current from the VDDD column into the discharge.
+     - medium
+     - The revised row has no discharge wire. Its discharge NMOS is in
+       series with an NMOS on the amplifier output, which rises only after
+       the column falls and the feedback PMOS turns off, so the end of an
+       access interlocks itself.
+     - dec_block at all five corners: one word line an access and no word
+       line out of its slot (wl_errors 0, wl_open_max 1). dec_energy at tt
+       includes the end of the access in its window. A current probe of
+       the slot-6 edge was not run.
+   * - DR-16
+     - dec_ctl's phase, address and select nodes had no wire load, which
+       read the energy row about 4.5 points low.
+     - medium
+     - dec_ctl carries 1.6 fF on each phase node (8 um) and 1.0 fF on each
+       address complement (5 um); the select and code nodes are gone.
+     - dec_energy at tt includes them (44.0%). dec_ctl stays schematic.
+   * - DR-17
+     - The skewed corners were locked at the wrong supply and temperature,
+       because in this kit the first letter is the NMOS.
+     - high
+     - The lock puts fs at 1.62 V and -40 C and sf at 1.98 V and 85 C. The
+       project rows follow: line margin at ss and fs, trip point at sf and
+       ff, write time at fs.
+     - Every corner row runs at the corrected corners in the clean-clone
+       sign-off run.
+
+3 Review of the revised decoder row
+===================================
+
+The revised row was reviewed twice before it was built, each time by one
+reviewer given only the specification and the change. The first review
+read a row with one wire for precharge and discharge and an evaluate wire
+that also enabled the line amplifier. The second read the row that was
+built, whose amplifier is enabled by its own pulsed LSB column. The table
+gives what each review found and what was done with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 32 8 26 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - R1-1
+     - The discharge stack was armed while the amplifier enable was low, so
+       when the group wire rose at the end of precharge the selected line
+       was discharged, in every mode and at every corner (lowest line
+       0.03 to 0.12 V in the reviewer's bench).
+     - high
+     - The amplifier enable became the line's own LSB column, pulsed from
+       slot 0 to ddis, so the selected line trips during precharge.
+     - The same failure showed in dec_energy at tt with the first netlist
+       (design notes 2.4). The built row passes dec_block at all five
+       corners.
+   * - R1-2, R2-1
+     - The energy row is missed: 316 fJ (54%) in the first reviewer's
+       estimate, 286 fJ (48.7%) for the second row as measured.
+     - medium, high
+     - The predecode was merged into the group and column gates.
+     - dec_energy at tt: 44.0% on the schematic, not met. The row stays
+       pending until the extracted core is measured.
+   * - R1-3, R2-2
+     - With sense enable leaving a flip-flop 1.2 ns after the 6 ns edge,
+       fast-mode access would exceed its 7.0 ns budget.
+     - medium
+     - No change. Sense enable does not leave a flip-flop: it is a
+       clock-gated pulse from the clock pin, armed one slot early (DR-2).
+     - read_fast at ss with the revised decoder: 7.03 ns, bitline
+       differential 1548 mV, one word line an access (schematic).
