@@ -9,11 +9,12 @@ VVP     := build/rtl/swadec_seq.vvp
 BENCHES := read_fast read_lp pattern power_fast power_lp standby
 BLOCKS  := dec_block dec_energy sa_offset column_rw seq_cosim
 VECTORS := $(BENCHES:%=build/vectors/%.json)
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all setup rtl vectors netlists test signoff pattern_full area \
+.PHONY: all setup rtl vectors layout netlists test signoff pattern_full area \
         $(BENCHES) $(BLOCKS)
 
-all: setup rtl vectors
+all: setup rtl vectors layout
 
 # ----------------------------------------------------------------------------
 # Set-up and build
@@ -37,10 +38,19 @@ vectors: $(VECTORS)
 build/vectors/%.json: tb/stimulus.py | $(PYTHON)
 	$(PYTHON) tb/stimulus.py $* --out build/vectors
 
+# Magic exits 0 after a script error, so the GDS is removed first and must
+# come back.
+layout:
+	rm -rf build/layout
+	mkdir -p build
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/dec_core.tcl < /dev/null > build/layout.log 2>&1 || true
+	test -s build/layout/dec_core.gds || { tail -n 20 build/layout.log; exit 1; }
+
 netlists:
 	python3 cells/gen_array.py
 	python3 cells/gen_swadec.py
 	python3 cells/gen_dec_sa.py
+	python3 cells/gen_dec_core.py
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

@@ -1,0 +1,427 @@
+# ----------------------------------------------------------------------------
+# dec_core.tcl  Magic layout of the 16-row decoder core
+# ----------------------------------------------------------------------------
+
+# ============================================================================
+# Row devices
+# ============================================================================
+# name  type  column  W     L     left   gate   right
+# The nets are the row's schematic (cells/gen_dec_core.py reads this table).
+# The local wiring below is drawn for these nets and this column order; W
+# and L may change in place. PMOS W above about 0.55 um no longer fits the
+# 2.72 um row without moving the middle tracks.
+set row_devices {
+    Xsv   nfet  A  0.42  0.15  VSS    lsb    sfoot
+    Xse   pfet  A  0.42  0.15  VDDD   lsb    sense
+    Xsn   nfet  B  0.42  0.30  sfoot  dec    sense
+    Xsp   pfet  B  0.42  0.30  sense  dec    VDDD
+    Xdsn  nfet  C  0.42  0.15  VSS    sense  dfoot
+    Xfb   pfet  C  0.42  0.15  lsb    sense  dec
+    Xdis  nfet  D  0.42  0.15  dfoot  gpd    dec
+    Xpre  pfet  D  0.42  0.15  dec    gpd    VDDD
+}
+
+# ============================================================================
+# Floorplan (um)
+# ============================================================================
+set rows          16
+set row_pitch     2.72
+set rail_half     0.17
+set n_bottom      0.40
+set p_top         2.32
+set nwell_bottom  1.40
+set column_gap    1.00
+set tap_x        -1.30
+set stub_x       -0.95
+set lsb_x        -0.56
+set exit_margin   0.70
+
+# m2 stub heights in an even row, VSS at the bottom
+set y_gpd         1.52
+set y_lsb         2.10
+
+# m3 columns from left to right, and the m2 supply straps left of them
+set columns       {gpd3 gpd2 gpd1 gpd0 lsb0 lsb1 lsb2 lsb3}
+set column_pitch  0.80
+set column_width  0.30
+set strap_width   0.40
+set strap_vss_x   0.20
+set strap_vdd_x   0.90
+set column_x0     1.90
+set device_gap    1.00
+
+# ============================================================================
+# Drawing helpers
+# ============================================================================
+set grid 0.005
+set flip 0
+
+proc to_grid {v} {
+    global grid
+    return [format "%.3f" [expr {round($v / $grid) * $grid}]]
+}
+
+proc mirror_y {y} {
+    global flip row_pitch
+    if {$flip} { return [expr {$row_pitch - $y}] }
+    return $y
+}
+
+proc draw {layer x0 y0 x1 y1} {
+    set ya [mirror_y $y0]
+    set yb [mirror_y $y1]
+    if {$ya > $yb} { lassign [list $yb $ya] ya yb }
+    box [to_grid $x0]um [to_grid $ya]um [to_grid $x1]um [to_grid $yb]um
+    paint $layer
+}
+
+# contacts are painted after the wires so that no wire paint covers them
+set contacts {}
+proc add_contact {type x y} {
+    global contacts
+    lappend contacts [list $type $x [mirror_y $y]]
+}
+
+proc flush_contacts {} {
+    global contacts flip
+    set keep $flip
+    set flip 0
+    foreach c $contacts {
+        lassign $c type x y
+        switch $type {
+            mcon {
+                draw metal1 [expr {$x - 0.145}] [expr {$y - 0.145}] [expr {$x + 0.145}] [expr {$y + 0.145}]
+                draw viali  [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+            }
+            via1 {
+                draw metal1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+                draw metal2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+                draw via1   [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+            }
+            stack {
+                draw metal1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+                draw metal2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+                draw viali  [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+                draw via1   [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+            }
+            via2 {
+                draw metal2 [expr {$x - 0.185}] [expr {$y - 0.185}] [expr {$x + 0.185}] [expr {$y + 0.185}]
+                draw metal3 [expr {$x - 0.17}]  [expr {$y - 0.17}]  [expr {$x + 0.17}]  [expr {$y + 0.17}]
+                draw via2   [expr {$x - 0.14}]  [expr {$y - 0.14}]  [expr {$x + 0.14}]  [expr {$y + 0.14}]
+            }
+            ptap - ntap {
+                set diff [expr {$type eq "ptap" ? "psubdiff" : "nsubdiff"}]
+                set cont [expr {$type eq "ptap" ? "psubdiffcont" : "nsubdiffcont"}]
+                draw $diff   [expr {$x - 0.205}] [expr {$y - 0.205}] [expr {$x + 0.205}] [expr {$y + 0.205}]
+                draw locali  [expr {$x - 0.085}] [expr {$y - 0.165}] [expr {$x + 0.085}] [expr {$y + 0.165}]
+                draw metal1  [expr {$x - 0.145}] [expr {$y - 0.145}] [expr {$x + 0.145}] [expr {$y + 0.145}]
+                draw $cont   [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+                draw viali   [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+            }
+        }
+    }
+    set contacts {}
+    set flip $keep
+}
+
+# ============================================================================
+# Row geometry
+# ============================================================================
+# Columns are placed left to right with their gates on one vertical line.
+# half_width: half the diffusion width, contact_offset: contact centre from the gate centre.
+array set column_l {}
+foreach {name type column w l left gate right} $row_devices {
+    set device($name) [list $type $column $w $l $left $gate $right]
+    lappend column_devices($column) $name
+    if {![info exists column_l($column)] || $l > $column_l($column)} {
+        set column_l($column) $l
+    }
+}
+set column_order [lsort [array names column_l]]
+
+proc half_width {l} { return [expr {$l / 2.0 + 0.29}] }
+proc contact_offset {l} { return [expr {$l / 2.0 + 0.145}] }
+
+set x 0.0
+set previous ""
+foreach column $column_order {
+    if {$previous ne ""} {
+        set pitch [expr {[half_width $column_l($previous)] + [half_width $column_l($column)] + 0.27}]
+        if {$pitch < $column_gap} { set pitch $column_gap }
+        set x [expr {$x + $pitch}]
+    }
+    set cx($column) $x
+    set previous $column
+}
+
+proc terminal {name key} {
+    global device cx
+    lassign $device($name) type column w l
+    switch $key {
+        x    { return $cx($column) }
+        w    { return $w }
+        l    { return $l }
+        contact_offset  { return [contact_offset $l] }
+        left { return [expr {$cx($column) - [contact_offset $l]}] }
+        right { return [expr {$cx($column) + [contact_offset $l]}] }
+    }
+}
+
+# N device: diffusion from n_bottom up, gate contact above it
+proc n_top {name} { global n_bottom; return [expr {$n_bottom + [terminal $name w]}] }
+proc p_bottom {name} { global p_top; return [expr {$p_top - [terminal $name w]}] }
+proc pad_low {name} { return [expr {[n_top $name] + 0.19}] }
+proc pad_high {name} { return [expr {[n_top $name] + 0.36}] }
+proc pad_mid {name} { return [expr {[n_top $name] + 0.275}] }
+
+proc place_device {name} {
+    global device flip n_bottom p_top
+    lassign $device($name) type column w l
+    set x [terminal $name x]
+    set h [half_width $l]
+    if {$type eq "nfet"} {
+        if {$flip} {
+            set top [mirror_y $n_bottom]
+            set ll [expr {$top - $w - 0.44}]
+            set tc 0; set bc 1
+        } else {
+            set ll [expr {$n_bottom - 0.13}]
+            set tc 1; set bc 0
+        }
+        box [to_grid [expr {$x - $h}]]um [to_grid $ll]um [to_grid [expr {$x - $h}]]um [to_grid $ll]um
+    } else {
+        set bottom [expr {$flip ? [mirror_y $p_top] : $p_top - $w}]
+        set ll [expr {$bottom - 0.31}]
+        set tc 0; set bc 0
+        box [to_grid [expr {$x - $h - 0.18}]]um [to_grid $ll]um [to_grid [expr {$x - $h - 0.18}]]um [to_grid $ll]um
+    }
+    magic::gencell sky130::sky130_fd_pr__${type}_01v8 $name w $w l $l nf 1 m 1 \
+        guard 0 topc $tc botc $bc full_metal 0 viasrc 0 viadrn 0 viagate 0
+}
+
+# contact strip of a device terminal, as drawn by the generator
+proc n_strip {name side} {
+    global n_bottom
+    set x [terminal $name $side]
+    return [list [expr {$x - 0.085}] [expr {$n_bottom - 0.02}] [expr {$x + 0.085}] [expr {[n_top $name] + 0.02}]]
+}
+proc p_strip {name side} {
+    global p_top
+    set x [terminal $name $side]
+    return [list [expr {$x - 0.085}] [expr {[p_bottom $name] - 0.02}] [expr {$x + 0.085}] [expr {$p_top + 0.02}]]
+}
+
+# li bar joining two contact strips of one level
+proc li_bar {a b} {
+    lassign $a ax0 ay0 ax1 ay1
+    lassign $b bx0 by0 bx1 by1
+    draw locali [expr {min($ax0, $bx0)}] [expr {max($ay0, $by0)}] [expr {max($ax1, $bx1)}] [expr {min($ay1, $by1)}]
+}
+
+proc to_vss {name side} {
+    set x [terminal $name $side]
+    lassign [n_strip $name $side] x0 y0 x1 y1
+    draw locali $x0 -0.085 $x1 $y1
+    add_contact mcon $x 0
+}
+
+proc to_vdd {name side} {
+    global row_pitch
+    set x [terminal $name $side]
+    lassign [p_strip $name $side] x0 y0 x1 y1
+    draw locali $x0 $y0 $x1 [expr {$row_pitch + 0.085}]
+    add_contact mcon $x $row_pitch
+}
+
+# ============================================================================
+# One row
+# ============================================================================
+proc draw_row {cell mirrored} {
+    global flip row_devices cx column_devices
+    global row_pitch rail_half nwell_bottom tap_x stub_x lsb_x exit_margin
+    global y_gpd y_lsb row_exit
+
+    cellname create $cell
+    load $cell
+    set flip $mirrored
+
+    foreach {name type column w l left gate right} $row_devices {
+        place_device $name
+    }
+
+    set A $cx(A); set B $cx(B); set C $cx(C); set D $cx(D)
+    set right_edge [expr {$D + [half_width [terminal Xdis l]] + $exit_margin}]
+    set row_exit $right_edge
+    set t1 [pad_mid Xsn]
+
+    # rails, taps and well
+    draw metal1 [expr {$tap_x - 0.6}] [expr {-$rail_half}] $right_edge $rail_half
+    draw metal1 [expr {$tap_x - 0.6}] [expr {$row_pitch - $rail_half}] $right_edge [expr {$row_pitch + $rail_half}]
+    draw nwell [expr {$tap_x - 0.4}] $nwell_bottom [expr {$D + 0.8}] [expr {$row_pitch + 0.4}]
+    add_contact ptap $tap_x 0
+    add_contact ntap $tap_x $row_pitch
+
+    # one poly line for the gates of each column
+    foreach column {A B C D} {
+        lassign $column_devices($column) n p
+        set w [expr {min([terminal $n l], [terminal $p l]) / 2.0}]
+        draw poly [expr {$cx($column) - $w}] [expr {[n_top $n] + 0.40}] [expr {$cx($column) + $w}] [expr {[p_bottom $p] - 0.10}]
+    }
+
+    # supplies
+    to_vss Xsv left
+    to_vss Xdsn left
+    to_vdd Xse left
+    to_vdd Xsp right
+    to_vdd Xpre right
+
+    # sfoot and dfoot
+    li_bar [n_strip Xsv right] [n_strip Xsn left]
+    li_bar [n_strip Xdsn right] [n_strip Xdis left]
+
+    # sense: pmos drains, nmos output, gates of column C
+    set ps [p_strip Xse right]
+    li_bar $ps [p_strip Xsp left]
+    set riser_top [expr {[pad_high Xsn] + 0.34}]
+    draw locali [expr {$A + 0.335}] [expr {$riser_top - 0.17}] [expr {$B - 0.335}] [lindex $ps 1]
+    draw locali [expr {$A + 0.335}] [expr {$riser_top - 0.17}] [expr {$B + 0.505}] $riser_top
+    lassign [n_strip Xsn right] x0 y0 x1 y1
+    draw locali $x0 $y0 [expr {$B + 0.505}] $y1
+    draw locali [expr {$B + 0.335}] $y0 [expr {$B + 0.505}] $riser_top
+    draw locali [expr {$B + 0.335}] [pad_low Xdsn] $C [pad_high Xsn]
+
+    # dec: gates of column B, both drains of column D, m1 out to the right
+    li_bar [p_strip Xfb right] [p_strip Xpre left]
+    lassign [n_strip Xdis right] x0 y0 x1 y1
+    set dx [expr {$D + 0.42}]
+    draw locali $x0 $y0 [expr {$dx + 0.085}] $y1
+    draw locali [expr {$dx - 0.085}] $y0 [expr {$dx + 0.085}] [expr {$t1 + 0.085}]
+    draw locali [expr {$C + 0.335}] [expr {$t1 - 0.085}] [expr {$D - 0.335}] [expr {[p_bottom Xfb] - 0.02}]
+    draw locali [expr {$B - 0.4}] [pad_low Xsn] [expr {$B + 0.165}] [pad_high Xsn]
+    draw metal1 [expr {$B - 0.145}] [expr {$t1 - 0.115}] $right_edge [expr {$t1 + 0.115}]
+    add_contact mcon $B $t1
+    add_contact mcon [expr {($C + $D) / 2.0}] $t1
+    add_contact mcon $dx $t1
+
+    # gpd: gates of column D up to the stub
+    draw locali [expr {$D - 0.085}] [pad_low Xdis] [expr {$D + 0.085}] [expr {$y_gpd + 0.085}]
+    draw metal2 $stub_x [expr {$y_gpd - 0.07}] $D [expr {$y_gpd + 0.07}]
+    add_contact stack $D $y_gpd
+
+    # lsb: gates of column A out to the left, Xfb source down to the stub
+    draw locali [expr {$lsb_x - 0.085}] [pad_low Xsv] [expr {$A - 0.165}] [pad_high Xsv]
+    draw locali [expr {$lsb_x - 0.085}] [pad_low Xsv] [expr {$lsb_x + 0.085}] [expr {$y_lsb + 0.085}]
+    set lx [terminal Xfb left]
+    lassign [p_strip Xfb left] x0 y0 x1 y1
+    draw locali $x0 [expr {min($y0, $y_lsb - 0.085)}] $x1 $y1
+    draw metal2 $stub_x [expr {$y_lsb - 0.07}] $lx [expr {$y_lsb + 0.07}]
+    add_contact stack $lsb_x $y_lsb
+    add_contact stack $lx $y_lsb
+
+    flush_contacts
+    set flip 0
+}
+
+# ============================================================================
+# Build
+# ============================================================================
+set out [file normalize build/layout]
+file mkdir $out
+cd $out
+
+draw_row dec_core_row_even 0
+draw_row dec_core_row_odd 1
+
+cellname create dec_core
+load dec_core
+set flip 0
+
+set ncolumns [llength $columns]
+set device_x [expr {$column_x0 + ($ncolumns - 1) * $column_pitch + $device_gap - $tap_x}]
+set top_y [expr {$rows * $row_pitch}]
+set right_x [expr {$device_x + $row_exit}]
+
+# rows, mirrored about their shared rails
+for {set i 0} {$i < $rows} {incr i} {
+    set cell [expr {$i % 2 ? "dec_core_row_odd" : "dec_core_row_even"}]
+    box 0 0 0 0
+    getcell $cell child 0 0 parent [to_grid $device_x]um [to_grid [expr {$i * $row_pitch}]]um
+}
+
+# supply straps and rail extensions
+draw metal2 $strap_vss_x [expr {-$rail_half}] [expr {$strap_vss_x + $strap_width}] [expr {$top_y + $rail_half}]
+draw metal2 $strap_vdd_x [expr {-$rail_half}] [expr {$strap_vdd_x + $strap_width}] [expr {$top_y + $rail_half}]
+for {set k 0} {$k <= $rows} {incr k} {
+    set y [expr {$k * $row_pitch}]
+    draw metal1 $strap_vss_x [expr {$y - $rail_half}] [expr {$device_x + $tap_x - 0.6}] [expr {$y + $rail_half}]
+    set strap [expr {$k % 2 ? $strap_vdd_x : $strap_vss_x}]
+    add_contact via1 [expr {$strap + $strap_width / 2.0}] $y
+}
+
+# columns and their taps, one a row
+proc column_x {name} {
+    global columns column_x0 column_pitch
+    return [expr {$column_x0 + [lsearch $columns $name] * $column_pitch}]
+}
+
+proc stub_y {row local} {
+    global row_pitch
+    set base [expr {$row * $row_pitch}]
+    if {$row % 2} { return [expr {$base + $row_pitch - $local}] }
+    return [expr {$base + $local}]
+}
+
+foreach name $columns { set column_top($name) 0 }
+for {set i 0} {$i < $rows} {incr i} {
+    set g [expr {$i / 4}]
+    set j [expr {$i % 4}]
+    foreach {net local} [list gpd$g $y_gpd lsb$j $y_lsb] {
+        set x [column_x $net]
+        set y [stub_y $i $local]
+        draw metal2 $x [expr {$y - 0.07}] [expr {$device_x + $stub_x}] [expr {$y + 0.07}]
+        add_contact via2 $x $y
+        if {$y > $column_top($net)} { set column_top($net) $y }
+    }
+}
+set bottom_y [expr {-$rail_half}]
+foreach name $columns {
+    set x [column_x $name]
+    set w [expr {$column_width / 2.0}]
+    draw metal3 [expr {$x - $w}] $bottom_y [expr {$x + $w}] [expr {$column_top($name) + 0.17}]
+}
+flush_contacts
+
+# ============================================================================
+# Ports
+# ============================================================================
+proc port_label {name layer x0 y0 x1 y1} {
+    box [to_grid $x0]um [to_grid $y0]um [to_grid $x1]um [to_grid $y1]um
+    label $name c $layer
+    port make
+}
+
+foreach name $columns {
+    set x [column_x $name]
+    port_label $name metal3 [expr {$x - 0.15}] $bottom_y [expr {$x + 0.15}] [expr {$bottom_y + 0.3}]
+}
+for {set i 0} {$i < $rows} {incr i} {
+    set y [stub_y $i [pad_mid Xsn]]
+    port_label dec$i metal1 [expr {$right_x - 0.2}] [expr {$y - 0.1}] $right_x [expr {$y + 0.1}]
+}
+port_label VSS  metal2 $strap_vss_x $bottom_y [expr {$strap_vss_x + $strap_width}] [expr {$bottom_y + 0.3}]
+port_label VDDD metal2 $strap_vdd_x $bottom_y [expr {$strap_vdd_x + $strap_width}] [expr {$bottom_y + 0.3}]
+
+# ============================================================================
+# Output
+# ============================================================================
+select top cell
+if {[info exists env(DEC_CORE_DRC)]} {
+    drc style drc(full)
+    drc on
+    drc check
+    drc catchup
+    puts "dec_core: magic drc [drc list count total]"
+}
+writeall force
+gds write dec_core.gds
+quit -noprompt
