@@ -2,22 +2,13 @@
 # ---------------------------------------------------------------------------
 # gen_dec_sa.py  Types out the 16-row decoder netlist
 # ---------------------------------------------------------------------------
-"""Write cells/dec_sa.sp from dec_ctl and 16 dec_row instances."""
+"""Write cells/dec_sa.sp from dec_ctl and the drawn decoder core."""
 
 import pathlib
 
 ROWS = 16
-ROW_PITCH_UM = 2.72
-COLUMN_UM = 44.0
-LINE_UM = 10.0
-FF_PER_UM = 0.2
 
 HERE = pathlib.Path(__file__).resolve().parent
-
-
-def wire(name, node, length_um):
-    farads = length_um * FF_PER_UM
-    return [f"* {name}, {length_um:.2f} um", f"C{node:<10s} {node:<10s} VSS {farads:.3f}f"]
 
 
 def names(prefix, count):
@@ -51,24 +42,10 @@ def netlist():
         "* " + "-" * 75,
         "* Rows",
         "* " + "-" * 75,
-        "* Row i belongs to group i/4 and LSB code i%4.",
+        "* The drawn core holds the 16 rows with their group wires and columns.",
+        f"Xcore {dec}",
+        f"+ {gpd} {lsb} VDDD_ROW VSS dec_core",
     ]
-    for i in range(ROWS):
-        g, j = divmod(i, 4)
-        lines.append(f"Xrow{i:<2d} dec{i:<2d} gpd{g} lsb{j} VDDD_ROW VSS dec_row")
-
-    lines += ["", "* " + "-" * 75, "* Wires", "* " + "-" * 75,
-              "* dec_ctl sits below row 0, so group g runs to its far row 4g+3."]
-    for g in range(4):
-        length = (4 * g + 4) * ROW_PITCH_UM
-        lines.append("")
-        lines += wire(f"group {g} gpd", f"gpd{g}", length)
-    lines.append("")
-    for j in range(4):
-        lines += wire(f"code {j} column", f"lsb{j}", COLUMN_UM)
-    lines.append("")
-    for i in range(ROWS):
-        lines += wire(f"line {i}", f"dec{i}", LINE_UM)
 
     lines += [
         "",
