@@ -129,3 +129,24 @@ figures with estimated wire loads.
   loop over successive sae edges found the same edge again. The search now
   starts at the first sample after the start and never returns a time before
   it.
+
+4.4 Write flip point lost by a bitline sweep
+  The first write-margin deck walked one DC sweep along a path (bl from VDD
+  to ground, back to VDD, then blb to ground), starting from a nodeset. On
+  the way back up, the cell flipped back near 0.727 V, the level at which it
+  had flipped down (cell_margin at tt, sample 1), because the solver fell
+  back to gmin stepping and landed in the nodeset state. Without the nodeset
+  the sweep started at the metastable point. The bench now sweeps the
+  transfer curve of each half of the cell with its input node held, which
+  has one solution at each point, at every level of the bitline on that
+  side, and finds where the lobe of the stored state closes. Held-bitline
+  transients agree: at tt, sample 2, the static method gives 577.6 mV, and
+  in hand runs with signoff's start-up file the cell holds its state with
+  blb at 585 mV and flips at 562.5 mV.
+
+4.5 Mismatch samples rerun by hand
+  A sample's deck run by hand with ngspice, without the start-up file that
+  signoff writes (it sets ngbehavior=hsa), draws other mismatch values for
+  the same seed: the first device of the cell matched and the other five did
+  not (cell_margin at tt, sample 2). A sample must be rerun through signoff
+  sim, or with that start-up file in the run folder.
