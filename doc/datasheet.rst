@@ -76,8 +76,9 @@ after their edge, and sae leaves a kit clock gate driven from the clock pin.
 The table gives each row of the specification with its worst figure over the
 corners that the row names, from one whole ``signoff run`` of the sign-off
 configuration in a clean clone. The corner names are those of the
-configuration: tt (1.8 V, 25 C), ss and sf (1.62 V, -40 C), ff and fs (1.98
-V, 85 C). Every figure is from the schematic.
+configuration: tt (1.8 V, 25 C), ss and fs (1.62 V, -40 C, high wires), ff
+and sf (1.98 V, 85 C, low wires). In the skewed corners the first letter is the
+NMOS. Every figure is from the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -178,15 +179,113 @@ rather than a limit of the specification, from the same run.
      - 97 uA at ss
      - column_rw, ss
    * - Write from word-line rise
-     - 0.5 ns at sf
-     - 0.128 ns at sf
-     - column_rw, sf
+     - 0.5 ns at fs
+     - 0.205 ns at fs
+     - column_rw, fs, run alone after the corner move of DR-17
    * - Slot advances per clock in co-simulation
      - 1
      - 1, no glitch
      - seq_cosim, tt
 
-6 Area
+6 Array margins
+===============
+
+The cell's margins are quoted with mismatch, from the cell_margin bench on the
+schematic. Every sample draws its own threshold shift on each of the cell's
+six devices, with fixed seeds 1 to 40. The read static noise margin is the
+side of the largest square in the smaller lobe of the butterfly, with the word
+line and both bitlines at VDD. The write margin is the highest bitline level
+that still flips the cell, with the word line and the other bitline at VDD,
+and is the lower of the two sides. Both come from transfer curves of each half
+of the cell with its input node held, swept at every bitline level, so the
+flip point is a static one.
+
+The table gives each margin at the corners of its rows, from ``signoff sim``
+of cell_margin with 40 samples at each corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Margin
+     - Corner
+     - No mismatch
+     - Mean
+     - Sigma
+     - Lowest sample
+     - Mean over sigma
+   * - Read noise margin
+     - sf
+     - 349.1 mV
+     - 327.1 mV
+     - 19.1 mV
+     - 293.0 mV
+     - 17.1
+   * - Read noise margin
+     - ff
+     - 384.7 mV
+     - 362.5 mV
+     - 19.4 mV
+     - 326.6 mV
+     - 18.7
+   * - Write margin
+     - fs
+     - 397.7 mV
+     - 376.3 mV
+     - 46.2 mV
+     - 221.1 mV
+     - 8.1
+
+The same runs give a read margin with a mean of 427.5 mV at fs, and write
+margins with means of 857.0 mV at sf and 743.7 mV at ff, so each margin is
+smallest at the corner of its row. Sample 15 is the weakest write at every
+corner.
+
+The macro holds 256 cells. For 99.9% of macros to hold no cell that fails a
+margin, a cell may fail with a probability of at most 3.9e-6, which for a
+Gaussian margin is 4.47 sigma below the mean (3.95 sigma for 99%). The design
+rows ask for 5 sigma, because a sigma from 40 samples is uncertain by about
+11%. The figures show 17.1 sigma for the read margin (sf) and 8.1 sigma for
+the write margin (fs). The tails are taken to be Gaussian, which 40 samples
+cannot confirm at 4.5 sigma.
+
+The column_rw bench, with mismatch on every device of the column and its 32
+cells, shows the write and the read at their corners. The table gives its
+figures from ``signoff sim`` of column_rw at fs and ss with three samples at
+each corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Target
+     - Corner
+     - No mismatch
+     - Three samples
+   * - Write from word-line rise
+     - at most 0.5 ns
+     - fs
+     - 0.205 ns
+     - 0.196 to 0.209 ns
+   * - Bitcell read current
+     - at least 15 uA
+     - ss
+     - 97.0 uA
+     - 86.7 to 95.3 uA
+   * - Bit errors, writes and reads of 1 and 0
+     - 0
+     - fs and ss
+     - 0
+     - 0
+   * - Bitline differential at sae
+     - none
+     - ss
+     - 1599.4 mV
+     - 1598.5 to 1600.5 mV
+
+At fs the read current is 101.2 uA without mismatch and 89.8 to 99.4 uA over
+the three samples.
+
+7 Area
 ======
 
 The device area below is the sum of gate and diffusion areas from the
@@ -207,7 +306,7 @@ swadec          2704   1481.6
 nor_dec         130    45.1
 ==============  =====  ==========
 
-7 Open items
+8 Open items
 ============
 
 The macro has no feedback amplifier and no self-biased block, so no stability
