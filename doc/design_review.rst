@@ -143,3 +143,171 @@ covers it.
        to the far row of its group, (4g + 4) x 2.72 um.
      - dec_sa carries 2.2, 4.4, 6.5 and 8.7 fF on the wires of groups 0 to
        3; dec_energy at tt includes them (63.7%).
+
+3 Array corners and crossings
+=============================
+
+3.1 Corner move of DR-17
+------------------------
+
+With the first letter of a skewed corner taken as the NMOS, the write corner
+is fs (slow access NMOS against a fast PMOS pull-up) at 1.62 V and -40 C, and
+the write-time row moved there from sf. column_rw at fs, on the schematic
+without mismatch, gives a write of 0.205 ns from the word-line rise against
+0.5 ns and a read current of 101.2 uA against 15 uA. With three mismatch
+samples the write takes 0.196 to 0.209 ns. No change to the write path was
+needed. The read noise margin rows are at sf and ff and the write margin row
+at fs, with 40 samples (datasheet, Section 6).
+
+3.2 Crossings
+-------------
+
+Each block's shortest bench ran once outside CI at the crossings that the
+supply and temperature ranges allow, and at each process corner other than tt
+with the opposite wire corner. The table gives the crossings.
+
+==========  =======  =======  ===========  =====
+Crossing    Process  VDD      Temperature  Wires
+==========  =======  =======  ===========  =====
+ss_hv       ss       1.98 V   -40 C        high
+ff_lv       ff       1.62 V   85 C         low
+ss_lowrc    ss       1.62 V   -40 C        low
+ff_highrc   ff       1.98 V   85 C         high
+fs_lowrc    fs       1.62 V   -40 C        low
+sf_highrc   sf       1.98 V   85 C         high
+==========  =======  =======  ===========  =====
+
+The results below come from one ``signoff run --only spec`` of a scratch
+configuration, not committed, that holds these six corners with the same cells
+and benches and rows on the targets below, on the schematic. column_rw ran
+without mismatch, sa_offset with 5 samples and cell_margin with 40. Every case
+was met, so no block needed a change. The four wire crossings give the same
+figures as their own process corners to every printed digit, because the
+benches load their wires with fixed capacitors and use no kit resistor or
+capacitor. The wire corner will bear on these blocks only once they are
+extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 12 48 20 10
+
+   * - Crossing
+     - Bench
+     - Figures
+     - Targets
+     - Result
+   * - ss_hv
+     - column_rw
+     - write 0.143 ns, read current 161.4 uA, no bit error, bitline
+       differential 1929 mV
+     - 0.5 ns, 15 uA, 0, 120 mV
+     - met
+   * - ss_hv
+     - sa_offset
+     - mean 0.2 mV, 3 sigma ends -20.5 and 20.9 mV
+     - within 60 mV
+     - met
+   * - ss_hv
+     - cell_margin
+     - read margin mean 478.1 mV, sigma 18.4 mV, lowest 443.1 mV (26.0
+       sigma); write margin mean 662.6 mV, sigma 46.6 mV, lowest 502.5 mV
+       (14.2 sigma)
+     - above 0 mV, 5 sigma
+     - met
+   * - ff_lv
+     - column_rw
+     - write 0.1505 ns, read current 131.7 uA, no bit error, bitline
+       differential 1571 mV
+     - 0.5 ns, 15 uA, 0, 120 mV
+     - met
+   * - ff_lv
+     - sa_offset
+     - mean 0.0 mV, 3 sigma ends -21.2 and 21.2 mV
+     - within 60 mV
+     - met
+   * - ff_lv
+     - cell_margin
+     - read margin mean 326.4 mV, sigma 20.1 mV, lowest 287.5 mV (16.3
+       sigma); write margin mean 554.6 mV, sigma 47.1 mV, lowest 397.1 mV
+       (11.8 sigma)
+     - above 0 mV, 5 sigma
+     - met
+   * - ss_lowrc
+     - column_rw
+     - write 0.205 ns, read current 97.0 uA, no bit error, bitline
+       differential 1599 mV
+     - 0.5 ns, 15 uA, 0, 120 mV
+     - met
+   * - ss_lowrc
+     - sa_offset
+     - mean 0.1 mV, 3 sigma ends -19.9 and 20.1 mV
+     - within 60 mV
+     - met
+   * - ss_lowrc
+     - cell_margin
+     - read margin mean 398.6 mV, sigma 19.4 mV, lowest 359.1 mV (20.5
+       sigma); write margin mean 466.4 mV, sigma 44.3 mV, lowest 315.2 mV
+       (10.5 sigma)
+     - above 0 mV, 5 sigma
+     - met
+   * - ff_highrc
+     - column_rw
+     - write 0.114 ns, read current 200.5 uA, no bit error, bitline
+       differential 1970 mV
+     - 0.5 ns, 15 uA, 0, 120 mV
+     - met
+   * - ff_highrc
+     - sa_offset
+     - mean 0.2 mV, 3 sigma ends -21.4 and 21.9 mV
+     - within 60 mV
+     - met
+   * - ff_highrc
+     - cell_margin
+     - read margin mean 362.5 mV, sigma 19.4 mV, lowest 326.6 mV (18.7
+       sigma); write margin mean 743.7 mV, sigma 49.5 mV, lowest 577.7 mV
+       (15.0 sigma)
+     - above 0 mV, 5 sigma
+     - met
+   * - fs_lowrc
+     - column_rw
+     - write 0.205 ns, read current 101.2 uA, no bit error, bitline
+       differential 1583 mV
+     - 0.5 ns, 15 uA, 0, 120 mV
+     - met
+   * - fs_lowrc
+     - sa_offset
+     - mean 0.2 mV, 3 sigma ends -20.1 and 20.5 mV
+     - within 60 mV
+     - met
+   * - fs_lowrc
+     - cell_margin
+     - read margin mean 427.5 mV, sigma 21.2 mV, lowest 383.6 mV (20.2
+       sigma); write margin mean 376.3 mV, sigma 46.2 mV, lowest 221.1 mV
+       (8.1 sigma)
+     - above 0 mV, 5 sigma
+     - met
+   * - sf_highrc
+     - column_rw
+     - write 0.121 ns, read current 184.9 uA, no bit error, bitline
+       differential 1929 mV
+     - 0.5 ns, 15 uA, 0, 120 mV
+     - met
+   * - sf_highrc
+     - sa_offset
+     - mean 0.2 mV, 3 sigma ends -21.2 and 21.5 mV
+     - within 60 mV
+     - met
+   * - sf_highrc
+     - cell_margin
+     - read margin mean 327.1 mV, sigma 19.1 mV, lowest 293.0 mV (17.1
+       sigma); write margin mean 857.0 mV, sigma 47.3 mV, lowest 694.1 mV
+       (18.1 sigma)
+     - above 0 mV, 5 sigma
+     - met
+
+The read noise margin falls with the supply, so its lowest value is at a low
+supply and not at the corner of its row. Besides ff_lv above, cell_margin at
+sf with VDD at 1.62 V and 85 C (``signoff sim`` with ``--at vdd=1.62``, 40
+samples) gives a mean of 289.6 mV, a sigma of 19.1 mV and a lowest sample of
+255.3 mV, 15.2 sigma, the lowest read margin found. It is met with a wide
+margin and is listed here rather than kept as a row.
