@@ -14,9 +14,11 @@ Xdsn  dfoot  sense  VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 a
 * NAND2 of the line and its LSB column, and a feedback PMOS from that
 * column. Only the addressed code's column is high during an access, so
 * only its line trips, and the column falling at ddis releases it.
-* The line devices are 0.3 um long, which keeps the trip-point sigma under
-* 20 mV at ss (it is near 28 mV at 0.15 um).
-Xsp   sense  dec    VDDD  VDDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* The NMOS line device is 0.3 um long, which keeps the trip-point sigma
+* under 20 mV at ss and fs (near 28 mV with both line devices at 0.15 um).
+* The PMOS line device stays minimum, because it adds little to the sigma
+* and its gate loads the line.
+Xsp   sense  dec    VDDD  VDDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xse   sense  lsb    VDDD  VDDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xsn   sense  dec    sfoot VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.3  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xsv   sfoot  lsb    VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -106,9 +106,16 @@ figures with estimated wire loads.
   so it was reverted. Merging the predecode into NAND3 group and column
   gates removed the select and code nodes and gave 258 fJ, 44.0% (rows 86
   fJ, columns 56 fJ, group wires 29 fJ, the rest 88 fJ), which is kept.
-  Trip devices of 0.25 um would lighten each line by about 0.3 fF, but gave
-  a trip-point sigma of 20.8 mV (dec_trip at ss, 30 samples) against 20 mV,
-  so they stay at 0.3 um (17.5 mV).
+  Both trip devices at 0.25 um would lighten each line by about 0.3 fF, but
+  gave a trip-point sigma of 20.8 mV (dec_trip at ss, 30 samples) against 20
+  mV. A minimum PMOS trip device with the NMOS kept at 0.3 um gives 18.8 mV
+  at ss and fs and 17.7 to 18.5 mV at tt, sf and ff (dec_trip, 30 samples
+  each) and takes about 0.5 fF off each line, so it is kept. Sharing one
+  footer NMOS among the four group gates and among the four column gates
+  took 11 fJ off the phase nodes but added 13 fJ on the group and column
+  rails, where the footers' floating nodes are recharged every access
+  (dec_energy at tt with the first extracted core, 50.7% against 50.3%), so
+  it was reverted.
 
 3 Sequencer and co-simulation
 =============================
