@@ -14,7 +14,7 @@ set row_devices {
     Xsv   nfet  A  0.42  0.15  VSS    lsb    sfoot
     Xse   pfet  A  0.42  0.15  VDDD   lsb    sense
     Xsn   nfet  B  0.42  0.30  sfoot  dec    sense
-    Xsp   pfet  B  0.42  0.30  sense  dec    VDDD
+    Xsp   pfet  B  0.42  0.15  sense  dec    VDDD
     Xdsn  nfet  C  0.42  0.15  VSS    sense  dfoot
     Xfb   pfet  C  0.42  0.15  lsb    sense  dec
     Xdis  nfet  D  0.42  0.15  dfoot  gpd    dec
@@ -37,18 +37,24 @@ set lsb_x        -0.56
 set exit_margin   0.70
 
 # m2 stub heights in an even row, VSS at the bottom
-set y_gpd         1.52
-set y_lsb         2.10
+# gpd runs near the VDDD rail, where the mirrored row beside it is in the same
+# group, and lsb runs mid-row, away from the other codes' stubs.
+set y_gpd         2.10
+set y_gpd_land    1.52
+set y_lsb         1.52
 
-# m3 columns from left to right, and the m2 supply straps left of them
-set columns       {gpd3 gpd2 gpd1 gpd0 lsb0 lsb1 lsb2 lsb3}
-set column_pitch  0.80
+# m3 columns from left to right, and the m2 supply straps right of the rows
+# The lsb columns sit farthest out. A gpd stub then crosses no live column,
+# because the gpd columns nearer the rows end below its group, and the gap
+# keeps lsb0 apart from gpd3, which switches the other way at slot 0.
+set columns       {lsb3 lsb2 lsb1 lsb0 gpd3 gpd2 gpd1 gpd0}
+set column_pitch  1.30
+set column_split  0.50
 set column_width  0.30
-set strap_width   0.40
-set strap_vss_x   0.20
-set strap_vdd_x   0.90
-set column_x0     1.90
+set column_x0     0.40
 set device_gap    1.00
+set strap_width   0.40
+set strap_gap     0.30
 
 # ============================================================================
 # Drawing helpers
@@ -239,7 +245,7 @@ proc to_vdd {name side} {
 proc draw_row {cell mirrored} {
     global flip row_devices cx column_devices
     global row_pitch rail_half nwell_bottom tap_x stub_x lsb_x exit_margin
-    global y_gpd y_lsb row_exit
+    global y_gpd y_gpd_land y_lsb row_exit
 
     cellname create $cell
     load $cell
@@ -304,9 +310,10 @@ proc draw_row {cell mirrored} {
     add_contact mcon $dx $t1
 
     # gpd: gates of column D up to the stub
-    draw locali [expr {$D - 0.085}] [pad_low Xdis] [expr {$D + 0.085}] [expr {$y_gpd + 0.085}]
-    draw metal2 $stub_x [expr {$y_gpd - 0.07}] $D [expr {$y_gpd + 0.07}]
-    add_contact stack $D $y_gpd
+    draw locali [expr {$D - 0.085}] [pad_low Xdis] [expr {$D + 0.085}] [expr {$y_gpd_land + 0.085}]
+    draw metal2 $stub_x [expr {$y_gpd - 0.07}] [expr {$D + 0.07}] [expr {$y_gpd + 0.07}]
+    draw metal2 [expr {$D - 0.07}] $y_gpd_land [expr {$D + 0.07}] [expr {$y_gpd + 0.07}]
+    add_contact stack $D $y_gpd_land
 
     # lsb: gates of column A out to the left, Xfb source down to the stub
     draw locali [expr {$lsb_x - 0.085}] [pad_low Xsv] [expr {$A - 0.165}] [pad_high Xsv]
@@ -336,32 +343,13 @@ cellname create dec_core
 load dec_core
 set flip 0
 
-set ncolumns [llength $columns]
-set device_x [expr {$column_x0 + ($ncolumns - 1) * $column_pitch + $device_gap - $tap_x}]
-set top_y [expr {$rows * $row_pitch}]
-set right_x [expr {$device_x + $row_exit}]
-
-# rows, mirrored about their shared rails
-for {set i 0} {$i < $rows} {incr i} {
-    set cell [expr {$i % 2 ? "dec_core_row_odd" : "dec_core_row_even"}]
-    box 0 0 0 0
-    getcell $cell child 0 0 parent [to_grid $device_x]um [to_grid [expr {$i * $row_pitch}]]um
-}
-
-# supply straps and rail extensions
-draw metal2 $strap_vss_x [expr {-$rail_half}] [expr {$strap_vss_x + $strap_width}] [expr {$top_y + $rail_half}]
-draw metal2 $strap_vdd_x [expr {-$rail_half}] [expr {$strap_vdd_x + $strap_width}] [expr {$top_y + $rail_half}]
-for {set k 0} {$k <= $rows} {incr k} {
-    set y [expr {$k * $row_pitch}]
-    draw metal1 $strap_vss_x [expr {$y - $rail_half}] [expr {$device_x + $tap_x - 0.6}] [expr {$y + $rail_half}]
-    set strap [expr {$k % 2 ? $strap_vdd_x : $strap_vss_x}]
-    add_contact via1 [expr {$strap + $strap_width / 2.0}] $y
-}
-
-# columns and their taps, one a row
 proc column_x {name} {
-    global columns column_x0 column_pitch
-    return [expr {$column_x0 + [lsearch $columns $name] * $column_pitch}]
+    global columns column_x0 column_pitch column_split
+    set k [lsearch $columns $name]
+    set x [expr {$column_x0 + $k * $column_pitch}]
+    set kind [string range [lindex $columns 0] 0 2]
+    if {$k >= [lsearch -not -glob $columns "$kind*"]} { set x [expr {$x + $column_split}] }
+    return $x
 }
 
 proc stub_y {row local} {
@@ -371,6 +359,38 @@ proc stub_y {row local} {
     return [expr {$base + $local}]
 }
 
+set last_column [column_x [lindex $columns end]]
+set device_x [expr {$last_column + $device_gap - $tap_x}]
+set top_y [expr {$rows * $row_pitch}]
+set row_right [expr {$device_x + $row_exit}]
+set strap_vss_x [expr {$row_right + $strap_gap}]
+set strap_vdd_x [expr {$strap_vss_x + $strap_width + $strap_gap}]
+set right_x [expr {$strap_vdd_x + $strap_width + $strap_gap}]
+
+# rows, mirrored about their shared rails
+for {set i 0} {$i < $rows} {incr i} {
+    set cell [expr {$i % 2 ? "dec_core_row_odd" : "dec_core_row_even"}]
+    box 0 0 0 0
+    getcell $cell child 0 0 parent [to_grid $device_x]um [to_grid [expr {$i * $row_pitch}]]um
+}
+
+# supply straps beside the word-line side, so that no rail crosses the columns
+draw metal2 $strap_vss_x [expr {-$rail_half}] [expr {$strap_vss_x + $strap_width}] [expr {$top_y + $rail_half}]
+draw metal2 $strap_vdd_x [expr {-$rail_half}] [expr {$strap_vdd_x + $strap_width}] [expr {$top_y + $rail_half}]
+for {set k 0} {$k <= $rows} {incr k} {
+    set y [expr {$k * $row_pitch}]
+    set strap [expr {$k % 2 ? $strap_vdd_x : $strap_vss_x}]
+    draw metal1 $row_right [expr {$y - $rail_half}] [expr {$strap + $strap_width}] [expr {$y + $rail_half}]
+    add_contact via1 [expr {$strap + $strap_width / 2.0}] $y
+}
+
+# line outputs under the straps to the edge
+for {set i 0} {$i < $rows} {incr i} {
+    set y [stub_y $i [pad_mid Xsn]]
+    draw metal1 $row_right [expr {$y - 0.115}] $right_x [expr {$y + 0.115}]
+}
+
+# columns and their taps, one a row
 foreach name $columns { set column_top($name) 0 }
 for {set i 0} {$i < $rows} {incr i} {
     set g [expr {$i / 4}]
