@@ -6,6 +6,7 @@
 
 import pathlib
 import re
+import sys
 
 ROWS = 16
 DIFF_EXTENSION_UM = 0.29
@@ -88,5 +89,36 @@ def netlist():
     return "\n".join(lines)
 
 
+def row_in(path):
+    """Devices of the dec_row subcircuit in a hand-written netlist."""
+    text = pathlib.Path(path).read_text()
+    body = re.search(r"^\.subckt dec_row .*?^\.ends", text, re.S | re.M).group(0)
+    devices = {}
+    for line in body.splitlines():
+        if not line.startswith("X"):
+            continue
+        fields = line.split()
+        name, drain, gate, source, _body, model = fields[:6]
+        sizes = dict(field.split("=") for field in fields[6:] if "=" in field)
+        kind = model.split("__")[1].split("_")[0]
+        devices[name] = (kind, float(sizes["w"]), float(sizes["l"]), gate, frozenset((drain, source)))
+    return devices
+
+
+def check(path):
+    """Compare the layout's row table with the row of another netlist."""
+    table = {name: (kind, width, length, gate, frozenset((left, right)))
+             for name, kind, width, length, left, gate, right in row_devices()}
+    other = row_in(path)
+    differences = sorted(set(table) ^ set(other))
+    differences += [name for name in set(table) & set(other) if table[name] != other[name]]
+    for name in differences:
+        print(f"{name}: layout {table.get(name)}, {path} {other.get(name)}")
+    return not differences
+
+
 if __name__ == "__main__":
+    # --check FILE compares the row table with FILE's dec_row and writes nothing
+    if len(sys.argv) == 3 and sys.argv[1] == "--check":
+        sys.exit(0 if check(sys.argv[2]) else 1)
     (HERE / "dec_core.sp").write_text(netlist())
