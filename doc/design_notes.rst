@@ -2,9 +2,10 @@
 swadec design notes
 ============================
 
-Each note records a design failure met while building the first cut, with its
-cause and the fix. Figures name the run that gave them. All are schematic
-figures with estimated wire loads.
+Each note records a design failure met while building the macro, with its
+cause and the fix. Figures name the run that gave them. Simulated figures
+come from the schematic with estimated wire loads unless the note names the
+drawn core, and notes 2.4 and 2.5 give layout check counts.
 
 1 Array and column
 ==================
@@ -80,6 +81,22 @@ figures with estimated wire loads.
   A 250 ns ramp of the line read the trip point about 35 mV high at ss. The
   bench now finds it with a DC sweep of a copy of the amplifier in 5 mV
   steps.
+
+2.4 Generated device cells left empty
+  The first build of the drawn core gave an LVS failure with no transistor
+  in the layout against 80 NMOS and 64 PMOS in the schematic (signoff
+  extract of dec_core). The layout script defined a Tcl procedure named
+  snap, which replaced the Magic command of that name that the kit's device
+  generator calls, so every generated device cell was written empty. The
+  script's procedures now use names that no Magic command has.
+
+2.5 Local-interconnect area errors at device contacts
+  Magic's full rules counted six li.6 (minimum area) errors in each row
+  cell of the drawn core (the DRC count printed by the layout script). A
+  short piece of li1 drawn in the row cell to reach a contact strip or gate
+  pad of a generated device is checked alone, not merged with the device's
+  own li1. Each such piece now covers the whole strip, or is large enough
+  by itself.
 
 3 Sequencer and co-simulation
 =============================
