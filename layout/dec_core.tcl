@@ -7,9 +7,10 @@
 # ============================================================================
 # name  type  column  W     L     left   gate   right
 # The nets are the row's schematic (cells/gen_dec_core.py reads this table).
-# The local wiring below is drawn for these nets and this column order; W
-# and L may change in place. PMOS W above about 0.55 um no longer fits the
-# 2.72 um row without moving the middle tracks.
+# The local wiring below is drawn for these nets and this column order. W and
+# L may change in place within what DRC and LVS were run on: L from 0.15 to
+# 0.5 um, Xpre W up to 0.52 um, Xse and Xsp W up to 0.6 um. NMOS W stays at
+# 0.42 um, since the middle tracks sit at fixed heights above the nmos row.
 set row_devices {
     Xsv   nfet  A  0.42  0.15  VSS    lsb    sfoot
     Xse   pfet  A  0.42  0.15  VDDD   lsb    sense
@@ -148,15 +149,22 @@ set column_order [lsort [array names column_l]]
 proc half_width {l} { return [expr {$l / 2.0 + 0.29}] }
 proc contact_offset {l} { return [expr {$l / 2.0 + 0.145}] }
 
+# Between two columns there is room for one li riser clear of both gate pads
+# and of the next column's contact strips.
+proc pad_half {l} { return [expr {max(0.165, $l / 2.0)}] }
+
 set x 0.0
 set previous ""
 foreach column $column_order {
     if {$previous ne ""} {
-        set pitch [expr {[half_width $column_l($previous)] + [half_width $column_l($column)] + 0.27}]
-        if {$pitch < $column_gap} { set pitch $column_gap }
-        set x [expr {$x + $pitch}]
+        set l0 $column_l($previous)
+        set l1 $column_l($column)
+        set diff [expr {[half_width $l0] + [half_width $l1] + 0.27}]
+        set riser [expr {[pad_half $l0] + 0.51 + max([pad_half $l1], [contact_offset $l1] + 0.085)}]
+        set x [expr {$x + max($diff, $riser, $column_gap)}]
     }
     set cx($column) $x
+    set pad($column) [pad_half $column_l($column)]
     set previous $column
 }
 
@@ -218,10 +226,17 @@ proc p_strip {name side} {
 }
 
 # li bar joining two contact strips of one level
-proc li_bar {a b} {
+# An nmos bar stays within both strips to keep clear of the gate pads above;
+# a pmos bar spans both, so that strips of unequal W leave no notch.
+proc li_bar {a b {span 0}} {
     lassign $a ax0 ay0 ax1 ay1
     lassign $b bx0 by0 bx1 by1
-    draw locali [expr {min($ax0, $bx0)}] [expr {max($ay0, $by0)}] [expr {max($ax1, $bx1)}] [expr {min($ay1, $by1)}]
+    if {$span} {
+        set y0 [expr {min($ay0, $by0)}]; set y1 [expr {max($ay1, $by1)}]
+    } else {
+        set y0 [expr {max($ay0, $by0)}]; set y1 [expr {min($ay1, $by1)}]
+    }
+    draw locali [expr {min($ax0, $bx0)}] $y0 [expr {max($ax1, $bx1)}] $y1
 }
 
 proc to_vss {name side} {
@@ -243,7 +258,7 @@ proc to_vdd {name side} {
 # One row
 # ============================================================================
 proc draw_row {cell mirrored} {
-    global flip row_devices cx column_devices
+    global flip row_devices cx pad column_devices
     global row_pitch rail_half nwell_bottom tap_x stub_x lsb_x exit_margin
     global y_gpd y_gpd_land y_lsb row_exit
 
@@ -256,6 +271,14 @@ proc draw_row {cell mirrored} {
     }
 
     set A $cx(A); set B $cx(B); set C $cx(C); set D $cx(D)
+
+    # li risers clear each gate pad by the li spacing
+    set a_right [expr {$A + $pad(A) + 0.17}]
+    set b_left  [expr {$B - $pad(B) - 0.17}]
+    set b_right [expr {$B + $pad(B) + 0.17}]
+    set c_right [expr {$C + $pad(C) + 0.17}]
+    set d_left  [expr {$D - $pad(D) - 0.17}]
+    set d_right [expr {$D + $pad(D) + 0.17}]
     set right_edge [expr {$D + [half_width [terminal Xdis l]] + $exit_margin}]
     set row_exit $right_edge
     set t1 [pad_mid Xsn]
@@ -287,23 +310,23 @@ proc draw_row {cell mirrored} {
 
     # sense: pmos drains, nmos output, gates of column C
     set ps [p_strip Xse right]
-    li_bar $ps [p_strip Xsp left]
+    li_bar $ps [p_strip Xsp left] 1
     set riser_top [expr {[pad_high Xsn] + 0.34}]
-    draw locali [expr {$A + 0.335}] [expr {$riser_top - 0.17}] [expr {$B - 0.335}] [lindex $ps 1]
-    draw locali [expr {$A + 0.335}] [expr {$riser_top - 0.17}] [expr {$B + 0.505}] $riser_top
+    draw locali $a_right [expr {$riser_top - 0.17}] $b_left [lindex $ps 1]
+    draw locali $a_right [expr {$riser_top - 0.17}] [expr {$b_right + 0.17}] $riser_top
     lassign [n_strip Xsn right] x0 y0 x1 y1
-    draw locali $x0 $y0 [expr {$B + 0.505}] $y1
-    draw locali [expr {$B + 0.335}] $y0 [expr {$B + 0.505}] $riser_top
-    draw locali [expr {$B + 0.335}] [pad_low Xdsn] $C [pad_high Xsn]
+    draw locali $x0 $y0 [expr {$b_right + 0.17}] $y1
+    draw locali $b_right $y0 [expr {$b_right + 0.17}] $riser_top
+    draw locali $b_right [pad_low Xdsn] $C [pad_high Xsn]
 
     # dec: gates of column B, both drains of column D, m1 out to the right
-    li_bar [p_strip Xfb right] [p_strip Xpre left]
+    li_bar [p_strip Xfb right] [p_strip Xpre left] 1
     lassign [n_strip Xdis right] x0 y0 x1 y1
-    set dx [expr {$D + 0.42}]
+    set dx [expr {$d_right + 0.085}]
     draw locali $x0 $y0 [expr {$dx + 0.085}] $y1
     draw locali [expr {$dx - 0.085}] $y0 [expr {$dx + 0.085}] [expr {$t1 + 0.085}]
-    draw locali [expr {$C + 0.335}] [expr {$t1 - 0.085}] [expr {$D - 0.335}] [expr {[p_bottom Xfb] - 0.02}]
-    draw locali [expr {$B - 0.4}] [pad_low Xsn] [expr {$B + 0.165}] [pad_high Xsn]
+    draw locali $c_right [expr {$t1 - 0.085}] $d_left [expr {max([p_bottom Xfb], [p_bottom Xpre]) - 0.02}]
+    draw locali [expr {$B - $pad(B) - 0.235}] [pad_low Xsn] [expr {$B + $pad(B)}] [pad_high Xsn]
     draw metal1 [expr {$B - 0.145}] [expr {$t1 - 0.115}] $right_edge [expr {$t1 + 0.115}]
     add_contact mcon $B $t1
     add_contact mcon [expr {($C + $D) / 2.0}] $t1
@@ -316,7 +339,7 @@ proc draw_row {cell mirrored} {
     add_contact stack $D $y_gpd_land
 
     # lsb: gates of column A out to the left, Xfb source down to the stub
-    draw locali [expr {$lsb_x - 0.085}] [pad_low Xsv] [expr {$A - 0.165}] [pad_high Xsv]
+    draw locali [expr {$lsb_x - 0.085}] [pad_low Xsv] [expr {$A - $pad(A)}] [pad_high Xsv]
     draw locali [expr {$lsb_x - 0.085}] [pad_low Xsv] [expr {$lsb_x + 0.085}] [expr {$y_lsb + 0.085}]
     set lx [terminal Xfb left]
     lassign [p_strip Xfb left] x0 y0 x1 y1
