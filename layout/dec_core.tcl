@@ -7,14 +7,15 @@
 # ============================================================================
 # name  type  column  W     L     left   gate   right
 # The nets are the row's schematic (cells/gen_dec_core.py reads this table).
-# The local wiring below is drawn for these nets and this column order; W
-# and L may change in place. PMOS W above about 0.55 um no longer fits the
-# 2.72 um row without moving the middle tracks.
+# The local wiring below is drawn for these nets and this column order. W and
+# L may change in place within what DRC and LVS were run on: L from 0.15 to
+# 0.5 um, Xpre W up to 0.52 um, Xse and Xsp W up to 0.6 um. NMOS W stays at
+# 0.42 um, since the middle tracks sit at fixed heights above the nmos row.
 set row_devices {
     Xsv   nfet  A  0.42  0.15  VSS    lsb    sfoot
     Xse   pfet  A  0.42  0.15  VDDD   lsb    sense
     Xsn   nfet  B  0.42  0.30  sfoot  dec    sense
-    Xsp   pfet  B  0.42  0.30  sense  dec    VDDD
+    Xsp   pfet  B  0.42  0.15  sense  dec    VDDD
     Xdsn  nfet  C  0.42  0.15  VSS    sense  dfoot
     Xfb   pfet  C  0.42  0.15  lsb    sense  dec
     Xdis  nfet  D  0.42  0.15  dfoot  gpd    dec
@@ -37,18 +38,24 @@ set lsb_x        -0.56
 set exit_margin   0.70
 
 # m2 stub heights in an even row, VSS at the bottom
-set y_gpd         1.52
-set y_lsb         2.10
+# gpd runs near the VDDD rail, where the mirrored row beside it is in the same
+# group, and lsb runs mid-row, away from the other codes' stubs.
+set y_gpd         2.10
+set y_gpd_land    1.52
+set y_lsb         1.52
 
-# m3 columns from left to right, and the m2 supply straps left of them
-set columns       {gpd3 gpd2 gpd1 gpd0 lsb0 lsb1 lsb2 lsb3}
-set column_pitch  0.80
+# m3 columns from left to right, and the m2 supply straps right of the rows
+# The lsb columns sit farthest out. A gpd stub then crosses no live column,
+# because the gpd columns nearer the rows end below its group, and the gap
+# keeps lsb0 apart from gpd3, which switches the other way at slot 0.
+set columns       {lsb3 lsb2 lsb1 lsb0 gpd3 gpd2 gpd1 gpd0}
+set column_pitch  1.30
+set column_split  0.50
 set column_width  0.30
-set strap_width   0.40
-set strap_vss_x   0.20
-set strap_vdd_x   0.90
-set column_x0     1.90
+set column_x0     0.40
 set device_gap    1.00
+set strap_width   0.40
+set strap_gap     0.30
 
 # ============================================================================
 # Drawing helpers
@@ -142,15 +149,22 @@ set column_order [lsort [array names column_l]]
 proc half_width {l} { return [expr {$l / 2.0 + 0.29}] }
 proc contact_offset {l} { return [expr {$l / 2.0 + 0.145}] }
 
+# Between two columns there is room for one li riser clear of both gate pads
+# and of the next column's contact strips.
+proc pad_half {l} { return [expr {max(0.165, $l / 2.0)}] }
+
 set x 0.0
 set previous ""
 foreach column $column_order {
     if {$previous ne ""} {
-        set pitch [expr {[half_width $column_l($previous)] + [half_width $column_l($column)] + 0.27}]
-        if {$pitch < $column_gap} { set pitch $column_gap }
-        set x [expr {$x + $pitch}]
+        set l0 $column_l($previous)
+        set l1 $column_l($column)
+        set diff [expr {[half_width $l0] + [half_width $l1] + 0.27}]
+        set riser [expr {[pad_half $l0] + 0.51 + max([pad_half $l1], [contact_offset $l1] + 0.085)}]
+        set x [expr {$x + max($diff, $riser, $column_gap)}]
     }
     set cx($column) $x
+    set pad($column) [pad_half $column_l($column)]
     set previous $column
 }
 
@@ -212,10 +226,17 @@ proc p_strip {name side} {
 }
 
 # li bar joining two contact strips of one level
-proc li_bar {a b} {
+# An nmos bar stays within both strips to keep clear of the gate pads above;
+# a pmos bar spans both, so that strips of unequal W leave no notch.
+proc li_bar {a b {span 0}} {
     lassign $a ax0 ay0 ax1 ay1
     lassign $b bx0 by0 bx1 by1
-    draw locali [expr {min($ax0, $bx0)}] [expr {max($ay0, $by0)}] [expr {max($ax1, $bx1)}] [expr {min($ay1, $by1)}]
+    if {$span} {
+        set y0 [expr {min($ay0, $by0)}]; set y1 [expr {max($ay1, $by1)}]
+    } else {
+        set y0 [expr {max($ay0, $by0)}]; set y1 [expr {min($ay1, $by1)}]
+    }
+    draw locali [expr {min($ax0, $bx0)}] $y0 [expr {max($ax1, $bx1)}] $y1
 }
 
 proc to_vss {name side} {
@@ -237,9 +258,9 @@ proc to_vdd {name side} {
 # One row
 # ============================================================================
 proc draw_row {cell mirrored} {
-    global flip row_devices cx column_devices
+    global flip row_devices cx pad column_devices
     global row_pitch rail_half nwell_bottom tap_x stub_x lsb_x exit_margin
-    global y_gpd y_lsb row_exit
+    global y_gpd y_gpd_land y_lsb row_exit
 
     cellname create $cell
     load $cell
@@ -250,6 +271,14 @@ proc draw_row {cell mirrored} {
     }
 
     set A $cx(A); set B $cx(B); set C $cx(C); set D $cx(D)
+
+    # li risers clear each gate pad by the li spacing
+    set a_right [expr {$A + $pad(A) + 0.17}]
+    set b_left  [expr {$B - $pad(B) - 0.17}]
+    set b_right [expr {$B + $pad(B) + 0.17}]
+    set c_right [expr {$C + $pad(C) + 0.17}]
+    set d_left  [expr {$D - $pad(D) - 0.17}]
+    set d_right [expr {$D + $pad(D) + 0.17}]
     set right_edge [expr {$D + [half_width [terminal Xdis l]] + $exit_margin}]
     set row_exit $right_edge
     set t1 [pad_mid Xsn]
@@ -281,35 +310,36 @@ proc draw_row {cell mirrored} {
 
     # sense: pmos drains, nmos output, gates of column C
     set ps [p_strip Xse right]
-    li_bar $ps [p_strip Xsp left]
+    li_bar $ps [p_strip Xsp left] 1
     set riser_top [expr {[pad_high Xsn] + 0.34}]
-    draw locali [expr {$A + 0.335}] [expr {$riser_top - 0.17}] [expr {$B - 0.335}] [lindex $ps 1]
-    draw locali [expr {$A + 0.335}] [expr {$riser_top - 0.17}] [expr {$B + 0.505}] $riser_top
+    draw locali $a_right [expr {$riser_top - 0.17}] $b_left [lindex $ps 1]
+    draw locali $a_right [expr {$riser_top - 0.17}] [expr {$b_right + 0.17}] $riser_top
     lassign [n_strip Xsn right] x0 y0 x1 y1
-    draw locali $x0 $y0 [expr {$B + 0.505}] $y1
-    draw locali [expr {$B + 0.335}] $y0 [expr {$B + 0.505}] $riser_top
-    draw locali [expr {$B + 0.335}] [pad_low Xdsn] $C [pad_high Xsn]
+    draw locali $x0 $y0 [expr {$b_right + 0.17}] $y1
+    draw locali $b_right $y0 [expr {$b_right + 0.17}] $riser_top
+    draw locali $b_right [pad_low Xdsn] $C [pad_high Xsn]
 
     # dec: gates of column B, both drains of column D, m1 out to the right
-    li_bar [p_strip Xfb right] [p_strip Xpre left]
+    li_bar [p_strip Xfb right] [p_strip Xpre left] 1
     lassign [n_strip Xdis right] x0 y0 x1 y1
-    set dx [expr {$D + 0.42}]
+    set dx [expr {$d_right + 0.085}]
     draw locali $x0 $y0 [expr {$dx + 0.085}] $y1
     draw locali [expr {$dx - 0.085}] $y0 [expr {$dx + 0.085}] [expr {$t1 + 0.085}]
-    draw locali [expr {$C + 0.335}] [expr {$t1 - 0.085}] [expr {$D - 0.335}] [expr {[p_bottom Xfb] - 0.02}]
-    draw locali [expr {$B - 0.4}] [pad_low Xsn] [expr {$B + 0.165}] [pad_high Xsn]
+    draw locali $c_right [expr {$t1 - 0.085}] $d_left [expr {max([p_bottom Xfb], [p_bottom Xpre]) - 0.02}]
+    draw locali [expr {$B - $pad(B) - 0.235}] [pad_low Xsn] [expr {$B + $pad(B)}] [pad_high Xsn]
     draw metal1 [expr {$B - 0.145}] [expr {$t1 - 0.115}] $right_edge [expr {$t1 + 0.115}]
     add_contact mcon $B $t1
     add_contact mcon [expr {($C + $D) / 2.0}] $t1
     add_contact mcon $dx $t1
 
     # gpd: gates of column D up to the stub
-    draw locali [expr {$D - 0.085}] [pad_low Xdis] [expr {$D + 0.085}] [expr {$y_gpd + 0.085}]
-    draw metal2 $stub_x [expr {$y_gpd - 0.07}] $D [expr {$y_gpd + 0.07}]
-    add_contact stack $D $y_gpd
+    draw locali [expr {$D - 0.085}] [pad_low Xdis] [expr {$D + 0.085}] [expr {$y_gpd_land + 0.085}]
+    draw metal2 $stub_x [expr {$y_gpd - 0.07}] [expr {$D + 0.07}] [expr {$y_gpd + 0.07}]
+    draw metal2 [expr {$D - 0.07}] $y_gpd_land [expr {$D + 0.07}] [expr {$y_gpd + 0.07}]
+    add_contact stack $D $y_gpd_land
 
     # lsb: gates of column A out to the left, Xfb source down to the stub
-    draw locali [expr {$lsb_x - 0.085}] [pad_low Xsv] [expr {$A - 0.165}] [pad_high Xsv]
+    draw locali [expr {$lsb_x - 0.085}] [pad_low Xsv] [expr {$A - $pad(A)}] [pad_high Xsv]
     draw locali [expr {$lsb_x - 0.085}] [pad_low Xsv] [expr {$lsb_x + 0.085}] [expr {$y_lsb + 0.085}]
     set lx [terminal Xfb left]
     lassign [p_strip Xfb left] x0 y0 x1 y1
@@ -336,32 +366,13 @@ cellname create dec_core
 load dec_core
 set flip 0
 
-set ncolumns [llength $columns]
-set device_x [expr {$column_x0 + ($ncolumns - 1) * $column_pitch + $device_gap - $tap_x}]
-set top_y [expr {$rows * $row_pitch}]
-set right_x [expr {$device_x + $row_exit}]
-
-# rows, mirrored about their shared rails
-for {set i 0} {$i < $rows} {incr i} {
-    set cell [expr {$i % 2 ? "dec_core_row_odd" : "dec_core_row_even"}]
-    box 0 0 0 0
-    getcell $cell child 0 0 parent [to_grid $device_x]um [to_grid [expr {$i * $row_pitch}]]um
-}
-
-# supply straps and rail extensions
-draw metal2 $strap_vss_x [expr {-$rail_half}] [expr {$strap_vss_x + $strap_width}] [expr {$top_y + $rail_half}]
-draw metal2 $strap_vdd_x [expr {-$rail_half}] [expr {$strap_vdd_x + $strap_width}] [expr {$top_y + $rail_half}]
-for {set k 0} {$k <= $rows} {incr k} {
-    set y [expr {$k * $row_pitch}]
-    draw metal1 $strap_vss_x [expr {$y - $rail_half}] [expr {$device_x + $tap_x - 0.6}] [expr {$y + $rail_half}]
-    set strap [expr {$k % 2 ? $strap_vdd_x : $strap_vss_x}]
-    add_contact via1 [expr {$strap + $strap_width / 2.0}] $y
-}
-
-# columns and their taps, one a row
 proc column_x {name} {
-    global columns column_x0 column_pitch
-    return [expr {$column_x0 + [lsearch $columns $name] * $column_pitch}]
+    global columns column_x0 column_pitch column_split
+    set k [lsearch $columns $name]
+    set x [expr {$column_x0 + $k * $column_pitch}]
+    set kind [string range [lindex $columns 0] 0 2]
+    if {$k >= [lsearch -not -glob $columns "$kind*"]} { set x [expr {$x + $column_split}] }
+    return $x
 }
 
 proc stub_y {row local} {
@@ -371,6 +382,38 @@ proc stub_y {row local} {
     return [expr {$base + $local}]
 }
 
+set last_column [column_x [lindex $columns end]]
+set device_x [expr {$last_column + $device_gap - $tap_x}]
+set top_y [expr {$rows * $row_pitch}]
+set row_right [expr {$device_x + $row_exit}]
+set strap_vss_x [expr {$row_right + $strap_gap}]
+set strap_vdd_x [expr {$strap_vss_x + $strap_width + $strap_gap}]
+set right_x [expr {$strap_vdd_x + $strap_width + $strap_gap}]
+
+# rows, mirrored about their shared rails
+for {set i 0} {$i < $rows} {incr i} {
+    set cell [expr {$i % 2 ? "dec_core_row_odd" : "dec_core_row_even"}]
+    box 0 0 0 0
+    getcell $cell child 0 0 parent [to_grid $device_x]um [to_grid [expr {$i * $row_pitch}]]um
+}
+
+# supply straps beside the word-line side, so that no rail crosses the columns
+draw metal2 $strap_vss_x [expr {-$rail_half}] [expr {$strap_vss_x + $strap_width}] [expr {$top_y + $rail_half}]
+draw metal2 $strap_vdd_x [expr {-$rail_half}] [expr {$strap_vdd_x + $strap_width}] [expr {$top_y + $rail_half}]
+for {set k 0} {$k <= $rows} {incr k} {
+    set y [expr {$k * $row_pitch}]
+    set strap [expr {$k % 2 ? $strap_vdd_x : $strap_vss_x}]
+    draw metal1 $row_right [expr {$y - $rail_half}] [expr {$strap + $strap_width}] [expr {$y + $rail_half}]
+    add_contact via1 [expr {$strap + $strap_width / 2.0}] $y
+}
+
+# line outputs under the straps to the edge
+for {set i 0} {$i < $rows} {incr i} {
+    set y [stub_y $i [pad_mid Xsn]]
+    draw metal1 $row_right [expr {$y - 0.115}] $right_x [expr {$y + 0.115}]
+}
+
+# columns and their taps, one a row
 foreach name $columns { set column_top($name) 0 }
 for {set i 0} {$i < $rows} {incr i} {
     set g [expr {$i / 4}]
