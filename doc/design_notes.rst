@@ -5,7 +5,7 @@ swadec design notes
 Each note records a design failure met while building the macro, with its
 cause and the fix. Figures name the run that gave them. Simulated figures
 come from the schematic with estimated wire loads unless the note names the
-drawn core, and notes 2.4 and 2.5 give layout check counts.
+drawn core, and notes 2.6 and 2.7 give layout check counts.
 
 1 Array and column
 ==================

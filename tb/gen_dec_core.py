@@ -5,7 +5,6 @@
 """Write tb/dec_core.sp: every address in low-power then fast mode."""
 
 import pathlib
-import sys
 
 ROWS = 16
 SLOT_NS = 2.0
@@ -72,44 +71,7 @@ def stimulus(plan):
     return sources
 
 
-def standin():
-    rule = "* " + "-" * 75
-    lines = [
-        rule,
-        "* Group and column drivers (temporary stand-in)",
-        rule,
-        "* Kit cells on VDDD with the ports of the rebuilt dec_ctl, until its netlist",
-        "* lands in cells/. gpd[g] = NAND2(pre, sel[g]), lsb[j] = AND2(code[j], ddis_b).",
-        ".subckt dec_ctl_standin a0 a1 a2 a3 dpre_b ddis gpd0 gpd1 gpd2 gpd3",
-        "+ lsb0 lsb1 lsb2 lsb3 VDDD VDDD_GRP VDDD_COL VSS",
-    ]
-    for pin in ["a0", "a1", "a2", "a3"]:
-        lines.append(f"Xi{pin}  {pin}     VSS VSS VDDD VDDD {pin}_b   sky130_fd_sc_hd__inv_1")
-    lines += [
-        "Xipre dpre_b VSS VSS VDDD VDDD pre    sky130_fd_sc_hd__inv_1",
-        "Xidis ddis   VSS VSS VDDD VDDD ddis_b sky130_fd_sc_hd__inv_1",
-    ]
-    for index in range(4):
-        high = f"a3{'_b' if index & 2 else ''}"
-        low = f"a2{'_b' if index & 1 else ''}"
-        lines.append(f"Xsel{index} {high:<4s} {low:<4s} VSS VSS VDDD VDDD sel{index}  sky130_fd_sc_hd__nor2_1")
-    for index in range(4):
-        high = f"a1{'_b' if index & 2 else ''}"
-        low = f"a0{'_b' if index & 1 else ''}"
-        lines.append(f"Xcod{index} {high:<4s} {low:<4s} VSS VSS VDDD VDDD code{index} sky130_fd_sc_hd__nor2_1")
-    for index in range(4):
-        lines.append(
-            f"Xgpd{index} pre  sel{index} VSS VSS VDDD_GRP VDDD_GRP gpd{index} sky130_fd_sc_hd__nand2_1"
-        )
-    for index in range(4):
-        lines.append(
-            f"Xlsb{index} code{index} ddis_b VSS VSS VDDD_COL VDDD_COL lsb{index} sky130_fd_sc_hd__and2_1"
-        )
-    lines += [".ends dec_ctl_standin", ""]
-    return lines
-
-
-def deck(driver):
+def deck():
     plan, stop = accesses()
     rule = "* " + "-" * 75
     dec = " ".join(f"dec{i}" for i in range(ROWS))
@@ -149,15 +111,11 @@ def deck(driver):
         lines.append(f"{name:<5s} {node:<8s} 0 0 VLOG VLOG {pin:<7s}sky130_fd_sc_hd__buf_2")
 
     lines.append("")
-    if driver == "standin":
-        lines += standin()
-        control = "dec_ctl_standin"
-    else:
-        lines += ["* group and column drivers", ".include $ROOT/cells/dec_ctl.sp", ""]
-        control = "dec_ctl"
     lines += [
+        "* group and column drivers",
+        ".include $ROOT/cells/dec_ctl.sp",
         "Xctl a0 a1 a2 a3 dpre_b ddis gpd0 gpd1 gpd2 gpd3 lsb0 lsb1 lsb2 lsb3",
-        f"+ VDDD VDDD VDDD 0 {control}",
+        "+ VDDD VDDD VDDD 0 dec_ctl",
         "",
         rule,
         "* Core and word-line driver loads",
@@ -228,6 +186,4 @@ def deck(driver):
 
 
 if __name__ == "__main__":
-    # "cells" drives the core from cells/dec_ctl.sp in place of the stand-in
-    driver = sys.argv[1] if len(sys.argv) > 1 else "standin"
-    (HERE / "dec_core.sp").write_text(deck(driver))
+    (HERE / "dec_core.sp").write_text(deck())
