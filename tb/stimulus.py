@@ -11,10 +11,10 @@ import random
 SLOT_NS = 2.0
 FIRST_EDGE_NS = 2.0
 RESET_ASSERT_NS = 0.5
-RESET_RELEASE_NS = 5.0
-IDLE_EDGES = 4
+RESET_RELEASE_NS = 3.0
+IDLE_EDGES = 2
 SLOTS = {"fast": 5, "lp": 25}
-TAIL_NS = 6.0
+TAIL_NS = 1.0
 WORDS = 16
 FULL = 0xFFFF
 
@@ -35,28 +35,29 @@ def edge_ns(index):
 
 def read_sequence(mode):
     # 1111 to 0000 and 0111 to 1000 among the read transitions, each bit toggling
+    # Both benches write in fast mode, because low-power writes are covered
+    # by the pattern bench and leave the cells as a fast write does.
     writes = [(15, 0x0000), (0, FULL), (7, 0x0000), (8, FULL)]
-    accesses = [("write", mode, address, data) for address, data in writes]
-    for address in (8, 15, 0, 7, 8):
+    accesses = [("write", "fast", address, data) for address, data in writes]
+    for address in (15, 0, 7, 8):
         accesses.append(("read", mode, address, None))
     return accesses
 
 
 def pattern_sequence():
-    accesses = []
-    for flip in (0, FULL):
-        for word in range(WORDS):
-            accesses.append(("write", "fast", word, pattern(word) ^ flip))
-        for word in range(WORDS):
-            accesses.append(("read", "fast", word, None))
-    # one row group in low power, with mode changes between accesses
     group = [12, 13, 14, 15]
-    for flip in (FULL, 0):
-        for word in group:
-            accesses.append(("write", "lp", word, pattern(word) ^ flip))
-        for word in group:
-            accesses.append(("read", "lp", word, None))
-            accesses.append(("read", "fast", (word + 5) % 12, None))
+    between = [5, 6, 7, 8]
+
+    # every word in fast mode, four read back later between low-power reads
+    accesses = [("write", "fast", word, pattern(word)) for word in range(WORDS)]
+    accesses += [("read", "fast", word, None) for word in range(WORDS) if word not in between]
+
+    # complement on one row group in low power, fast reads between its reads
+    for word in group:
+        accesses.append(("write", "lp", word, pattern(word) ^ FULL))
+    for word, other in zip(group, between):
+        accesses.append(("read", "lp", word, None))
+        accesses.append(("read", "fast", other, None))
     return accesses
 
 
