@@ -33,27 +33,35 @@ set p_top         2.32
 set nwell_bottom  1.40
 set column_gap    1.00
 set tap_x        -1.30
-set stub_x       -0.95
-set lsb_x        -0.56
-set exit_margin   0.70
+set exit_margin   0.20
 
-# m2 stub heights in an even row, VSS at the bottom
-# gpd runs near the VDDD rail, where the mirrored row beside it is in the same
-# group, and lsb runs mid-row, away from the other codes' stubs.
-set y_gpd         2.10
+# m2 tap heights in an even row, VSS at the bottom
+# The lsb stub runs high in the row, away from the line's m1, and the gpd
+# stub just above the Xdis gate stack.
+set y_gpd         1.85
 set y_gpd_land    1.52
-set y_lsb         1.52
+set y_lsb         1.80
 
-# m3 columns from left to right, and the m2 supply straps right of the rows
-# The lsb columns sit farthest out. A gpd stub then crosses no live column,
-# because the gpd columns nearer the rows end below its group, and the gap
-# keeps lsb0 apart from gpd3, which switches the other way at slot 0.
-set columns       {lsb3 lsb2 lsb1 lsb0 gpd3 gpd2 gpd1 gpd0}
-set column_pitch  1.30
-set column_split  0.50
-set column_width  0.30
-set column_x0     0.40
-set device_gap    1.00
+# vertical columns over the rows, x in the row's own frame
+# Each row reaches its two columns through a short m2 stub and a via stack.
+# The lsb stub joins the column A gates to the Xfb source anyway, so lsb0
+# sits over it and the other codes step out to the left. gpd0 sits over the
+# Xdis gate and the other groups step out to the right. Neighbouring columns
+# alternate between m3 and m4, because two columns on one metal coupled more
+# than twice as much as across the two metals at the same pitch. lsb3 at the
+# edge has one neighbour and loads less on m4.
+set columns {
+    lsb3  -5.00  metal4
+    lsb2  -3.00  metal4
+    lsb1  -1.00  metal3
+    lsb0   1.00  metal4
+    gpd0   3.15  metal3
+    gpd1   4.65  metal4
+    gpd2   6.15  metal3
+    gpd3   7.65  metal4
+}
+set column_width  0.34
+set via_step      0.36
 set strap_width   0.40
 set strap_gap     0.30
 
@@ -110,6 +118,10 @@ proc flush_contacts {} {
                 draw metal2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
                 draw viali  [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
                 draw via1   [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+            }
+            via3 {
+                draw metal4 [expr {$x - 0.17}] [expr {$y - 0.17}] [expr {$x + 0.17}] [expr {$y + 0.17}]
+                draw via3   [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
             }
             via2 {
                 draw metal2 [expr {$x - 0.185}] [expr {$y - 0.185}] [expr {$x + 0.185}] [expr {$y + 0.185}]
@@ -259,7 +271,7 @@ proc to_vdd {name side} {
 # ============================================================================
 proc draw_row {cell mirrored} {
     global flip row_devices cx pad column_devices
-    global row_pitch rail_half nwell_bottom tap_x stub_x lsb_x exit_margin
+    global row_pitch rail_half nwell_bottom tap_x exit_margin
     global y_gpd y_gpd_land y_lsb row_exit
 
     cellname create $cell
@@ -334,18 +346,16 @@ proc draw_row {cell mirrored} {
 
     # gpd: gates of column D up to the stub
     draw locali [expr {$D - 0.085}] [pad_low Xdis] [expr {$D + 0.085}] [expr {$y_gpd_land + 0.085}]
-    draw metal2 $stub_x [expr {$y_gpd - 0.07}] [expr {$D + 0.07}] [expr {$y_gpd + 0.07}]
-    draw metal2 [expr {$D - 0.07}] $y_gpd_land [expr {$D + 0.07}] [expr {$y_gpd + 0.07}]
+    draw metal2 [expr {$D - 0.16}] $y_gpd_land [expr {$D + 0.16}] [expr {$y_gpd + 0.07}]
     add_contact stack $D $y_gpd_land
 
-    # lsb: gates of column A out to the left, Xfb source down to the stub
-    draw locali [expr {$lsb_x - 0.085}] [pad_low Xsv] [expr {$A - $pad(A)}] [pad_high Xsv]
-    draw locali [expr {$lsb_x - 0.085}] [pad_low Xsv] [expr {$lsb_x + 0.085}] [expr {$y_lsb + 0.085}]
+    # lsb: a stack on the column A gate pad, Xfb source down to the stub
     set lx [terminal Xfb left]
     lassign [p_strip Xfb left] x0 y0 x1 y1
     draw locali $x0 [expr {min($y0, $y_lsb - 0.085)}] $x1 $y1
-    draw metal2 $stub_x [expr {$y_lsb - 0.07}] $lx [expr {$y_lsb + 0.07}]
-    add_contact stack $lsb_x $y_lsb
+    draw metal2 [expr {$A - 0.07}] [pad_mid Xsv] [expr {$A + 0.07}] $y_lsb
+    draw metal2 [expr {$A - 0.07}] [expr {$y_lsb - 0.07}] $lx [expr {$y_lsb + 0.07}]
+    add_contact stack $A [pad_mid Xsv]
     add_contact stack $lx $y_lsb
 
     flush_contacts
@@ -367,12 +377,15 @@ load dec_core
 set flip 0
 
 proc column_x {name} {
-    global columns column_x0 column_pitch column_split
-    set k [lsearch $columns $name]
-    set x [expr {$column_x0 + $k * $column_pitch}]
-    set kind [string range [lindex $columns 0] 0 2]
-    if {$k >= [lsearch -not -glob $columns "$kind*"]} { set x [expr {$x + $column_split}] }
-    return $x
+    global columns device_x
+    set k [lsearch -exact $columns $name]
+    return [expr {$device_x + [lindex $columns [expr {$k + 1}]]}]
+}
+
+proc column_layer {name} {
+    global columns
+    set k [lsearch -exact $columns $name]
+    return [lindex $columns [expr {$k + 2}]]
 }
 
 proc stub_y {row local} {
@@ -382,13 +395,20 @@ proc stub_y {row local} {
     return [expr {$base + $local}]
 }
 
-set last_column [column_x [lindex $columns end]]
-set device_x [expr {$last_column + $device_gap - $tap_x}]
-set top_y [expr {$rows * $row_pitch}]
-set row_right [expr {$device_x + $row_exit}]
-set strap_vss_x [expr {$row_right + $strap_gap}]
+# the rows start at the leftmost column, and the supply straps sit right of
+# the rightmost one, so that the rails pass under the gpd columns only
+set left_wire [expr {$tap_x - 0.6}]
+set right_wire $row_exit
+foreach {name x layer} $columns {
+    set left_wire [expr {min($left_wire, $x - 0.19)}]
+    set right_wire [expr {max($right_wire, $x + 0.19)}]
+}
+set device_x [expr {-$left_wire}]
+set right_x [expr {$device_x + $row_exit}]
+set strap_vss_x [expr {$device_x + $right_wire + $strap_gap}]
 set strap_vdd_x [expr {$strap_vss_x + $strap_width + $strap_gap}]
-set right_x [expr {$strap_vdd_x + $strap_width + $strap_gap}]
+set top_y [expr {$rows * $row_pitch}]
+set bottom_y [expr {-$rail_half}]
 
 # rows, mirrored about their shared rails
 for {set i 0} {$i < $rows} {incr i} {
@@ -397,40 +417,56 @@ for {set i 0} {$i < $rows} {incr i} {
     getcell $cell child 0 0 parent [to_grid $device_x]um [to_grid [expr {$i * $row_pitch}]]um
 }
 
-# supply straps beside the word-line side, so that no rail crosses the columns
-draw metal2 $strap_vss_x [expr {-$rail_half}] [expr {$strap_vss_x + $strap_width}] [expr {$top_y + $rail_half}]
-draw metal2 $strap_vdd_x [expr {-$rail_half}] [expr {$strap_vdd_x + $strap_width}] [expr {$top_y + $rail_half}]
+# supply straps
+draw metal2 $strap_vss_x $bottom_y [expr {$strap_vss_x + $strap_width}] [expr {$top_y + $rail_half}]
+draw metal2 $strap_vdd_x $bottom_y [expr {$strap_vdd_x + $strap_width}] [expr {$top_y + $rail_half}]
 for {set k 0} {$k <= $rows} {incr k} {
     set y [expr {$k * $row_pitch}]
     set strap [expr {$k % 2 ? $strap_vdd_x : $strap_vss_x}]
-    draw metal1 $row_right [expr {$y - $rail_half}] [expr {$strap + $strap_width}] [expr {$y + $rail_half}]
+    draw metal1 $right_x [expr {$y - $rail_half}] [expr {$strap + $strap_width}] [expr {$y + $rail_half}]
     add_contact via1 [expr {$strap + $strap_width / 2.0}] $y
 }
 
-# line outputs under the straps to the edge
-for {set i 0} {$i < $rows} {incr i} {
-    set y [stub_y $i [pad_mid Xsn]]
-    draw metal1 $row_right [expr {$y - 0.115}] $right_x [expr {$y + 0.115}]
-}
-
-# columns and their taps, one a row
-foreach name $columns { set column_top($name) 0 }
+# column taps, one a row
+set lsb_left [expr {$device_x + [terminal Xsv x]}]
+set lsb_right [expr {$device_x + [terminal Xfb left]}]
+set gpd_x [expr {$device_x + [terminal Xdis x]}]
+set taps {}
 for {set i 0} {$i < $rows} {incr i} {
     set g [expr {$i / 4}]
     set j [expr {$i % 4}]
-    foreach {net local} [list gpd$g $y_gpd lsb$j $y_lsb] {
-        set x [column_x $net]
-        set y [stub_y $i $local]
-        draw metal2 $x [expr {$y - 0.07}] [expr {$device_x + $stub_x}] [expr {$y + 0.07}]
-        add_contact via2 $x $y
-        if {$y > $column_top($net)} { set column_top($net) $y }
-    }
+
+    set x [column_x lsb$j]
+    set y [stub_y $i $y_lsb]
+    draw metal2 [expr {min($x, $lsb_left)}] [expr {$y - 0.07}] [expr {max($x, $lsb_right)}] [expr {$y + 0.07}]
+    lappend taps $i lsb$j $x $y
+
+    set x [column_x gpd$g]
+    set y [stub_y $i $y_gpd]
+    draw metal2 [expr {min($x, $gpd_x)}] [expr {$y - 0.07}] [expr {max($x, $gpd_x)}] [expr {$y + 0.07}]
+    lappend taps $i gpd$g $x $y
 }
-set bottom_y [expr {-$rail_half}]
-foreach name $columns {
+
+# via stacks up to the columns
+# An m4 column takes its via3 beside the via2, stepped towards the row's own
+# VSS rail, so that the two rows of a mirrored pair keep their m3 pads apart
+# on a shared gpd column.
+foreach {name x layer} $columns { set column_top($name) [expr {-$rail_half}] }
+foreach {i net x y} $taps {
+    add_contact via2 $x $y
+    set top $y
+    if {[column_layer $net] eq "metal4"} {
+        set via [expr {$i % 2 ? $y + $via_step : $y - $via_step}]
+        draw metal3 [expr {$x - 0.19}] [expr {min($y, $via) - 0.19}] [expr {$x + 0.19}] [expr {max($y, $via) + 0.19}]
+        add_contact via3 $x $via
+        set top [expr {max($y, $via)}]
+    }
+    set column_top($net) [expr {max($column_top($net), $top + 0.17)}]
+}
+foreach {name x layer} $columns {
     set x [column_x $name]
     set w [expr {$column_width / 2.0}]
-    draw metal3 [expr {$x - $w}] $bottom_y [expr {$x + $w}] [expr {$column_top($name) + 0.17}]
+    draw $layer [expr {$x - $w}] $bottom_y [expr {$x + $w}] $column_top($name)
 }
 flush_contacts
 
@@ -443,9 +479,9 @@ proc port_label {name layer x0 y0 x1 y1} {
     port make
 }
 
-foreach name $columns {
+foreach {name x layer} $columns {
     set x [column_x $name]
-    port_label $name metal3 [expr {$x - 0.15}] $bottom_y [expr {$x + 0.15}] [expr {$bottom_y + 0.3}]
+    port_label $name $layer [expr {$x - 0.15}] $bottom_y [expr {$x + 0.15}] [expr {$bottom_y + 0.3}]
 }
 for {set i 0} {$i < $rows} {incr i} {
     set y [stub_y $i [pad_mid Xsn]]
