@@ -134,6 +134,56 @@ drawn core, and notes 2.6 and 2.7 give layout check counts.
   own li1. Each such piece now covers the whole strip, or is large enough
   by itself.
 
+2.8 Column and group wires of the drawn core
+  The first drawn core ran its eight columns on m3 at 1.3 um pitch to the
+  left of the rows, and each row reached them by m2 stubs several um long
+  that crossed the other columns. The columns now run over the rows and
+  beside them: lsb0 over the row's own lsb stub, gpd0 over the Xdis gate,
+  the other codes at 2 um pitch to the left and the other groups at 1.5 um
+  pitch to the right. Each row reaches its two columns by a short m2 stub
+  and a via2 stack, with a via3 for an m4 column. Neighbouring columns
+  alternate between m3 and m4, except lsb3 at the edge. The column A gates
+  are tapped by a stack on their own gate pad instead of a li detour to the
+  left, the lsb stub was moved up to 1.80 um, away from the line's m1, and
+  the line ends 0.2 um past the Xdis device instead of crossing the supply
+  straps. The straps now sit right of the gpd columns, so the rails pass
+  under the gpd columns only. The core shrank from 18.0 x 44.2 um (795
+  um2) to 14.4 x 44.2 um (638 um2). The line ports are now inside the
+  outline, at the right end of each row's m1, and the column ports are on
+  m3 or m4 at the bottom edge.
+
+  The capacitances below are the sum of every capacitor touching the net in
+  build/extracted/dec_core.spice, written by signoff extract
+  signoff/dec_core.toml dec_core on each layout (fF).
+
+  ====  =====  =====  =====  =====  =====  =====  =====  =====  =====
+  Core  gpd0   gpd1   gpd2   gpd3   lsb0   lsb1   lsb2   lsb3   dec0
+  ====  =====  =====  =====  =====  =====  =====  =====  =====  =====
+  Old   5.53   7.38   9.28   10.67  11.69  12.69  13.45  13.29  1.68
+  New   3.22   4.76   6.22   7.40   7.02   8.03   8.74   9.47   1.37
+  ====  =====  =====  =====  =====  =====  =====  =====  =====  =====
+
+  dec_energy at tt on the extracted core (signoff sim signoff/swadec.toml
+  dec_energy --corner tt -j 1) gave 47.35% with the old core (278.1 fJ:
+  rows 82.6 fJ, columns 64.4 fJ, group wires 43.5 fJ, the rest of dec_ctl
+  87.6 fJ) and 42.63% with the new one (250.4 fJ: rows 76.6 fJ, columns
+  51.3 fJ, group wires 34.9 fJ, the rest 87.6 fJ), so the row is still
+  above 40%. signoff run signoff/dec_core.toml passes (DRC, LVS, pex, the
+  function at five corners and the column-tap fault).
+
+  Other floorplans were extracted the same way and not kept. m4 columns at
+  0.97 um pitch over the rows, with the old taps, gave lsb0 10.5 fF and
+  gpd0 4.1 fF, because at that pitch the coupling between the thick m4
+  columns took back most of what the shorter stubs saved. With every
+  column on m4 and the straps on the left, spreading the lsb columns from
+  1.5 to 3 um pitch brought lsb0 from 7.7 to 7.0 fF, but the outer codes'
+  stubs grew, so the four lsb columns stayed between 34.3 and 36.0 fF in
+  total. The new floorplan with every column on m4 gave gpd0 3.61 fF, lsb0
+  7.42 fF and dec0 1.34 fF. With the straps on the left, where the rails
+  run under lsb1 to lsb3, it gave lsb1 to lsb3 0.9 fF more in total and
+  gpd1 to gpd3 1.3 fF less. Thin straps inside the row, between the lsb
+  stub and the Xdis gate, raised gpd0 to 3.60 fF and dec0 to 1.46 fF.
+
 3 Sequencer and co-simulation
 =============================
 
