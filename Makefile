@@ -60,7 +60,8 @@ netlists:
 test: setup rtl vectors
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup rtl vectors
+signoff: all
+	signoff run signoff/dec_core.toml
 	signoff run $(CONFIG)
 
 $(BENCHES) $(BLOCKS): setup rtl vectors

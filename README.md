@@ -4,10 +4,12 @@ swadec is a 16-word by 16-bit single-port SRAM macro for a SKY130
 microcontroller. It is built at transistor level on nfet_01v8 and pfet_01v8,
 with a SystemVerilog sequencer that divides a 500 MHz clock into 2 ns slots.
 Its row decoder is a selective-precharge sense-amplifier decoder: only the four
-decoder lines that share the address MSBs are precharged, and a five-transistor
-amplifier on each line pulls the selected one to the decoder rail. A mode pin
-selects fast operation (an access every five slots, 100 MHz) or low-power
-operation (an access every 25 slots, 20 MHz).
+decoder lines that share the address MSBs are precharged, on one group wire,
+and a five-transistor amplifier on each line, enabled by its own LSB column,
+pulls the selected line to the decoder rail. The decoder core (16 rows with
+their group wires and columns) is drawn in Magic and simulated extracted. A
+mode pin selects fast operation (an access every five slots, 100 MHz) or
+low-power operation (an access every 25 slots, 20 MHz).
 
 ```
  clk rst_n mode req we addr din                                      VDDD   VDD
@@ -72,11 +74,12 @@ While rows stand in signoff/pending the verdict is `SIGNOFF OPEN`.
 
 | Folder | Contents |
 |---|---|
-| cells/ | One SPICE subcircuit a leaf, and the levels dec_sa, array, column and swadec (array, dec_sa and swadec are typed out by the scripts beside them) |
+| cells/ | One SPICE subcircuit a leaf, and the levels dec_core, dec_sa, array, column and swadec (typed out by the scripts beside them, except column) |
+| layout/ | Magic script of the drawn decoder core |
 | rtl/ | The sequencer, swadec_seq.sv |
-| tb/ | Benches, the co-simulation harness and the access vector generator |
+| tb/ | Benches, the co-simulation harness, the access vector generator and the core bench's generator |
 | swadec/ | Measurement code: raw files, energy, worst-case pick, area, macro figures |
-| signoff/ | Configuration, the locked limits and the pending list |
+| signoff/ | Configurations (swadec, dec_core), the locked limits and the pending list |
 | tests/ | pytest tests, test inputs (cases/) and planted faults (faults/) |
 | doc/ | Datasheet, design review, design notes and plots |
 
@@ -86,7 +89,8 @@ While rows stand in signoff/pending the verdict is `SIGNOFF OPEN`.
 |---|---|
 | `make pattern` | Pattern bench at tt (`CORNER=ss` for another corner) |
 | `make test` | pytest |
-| `make signoff` | `signoff run` on signoff/swadec.toml |
+| `make layout` | The decoder core's GDS from layout/dec_core.tcl |
+| `make signoff` | `signoff run` on signoff/dec_core.toml and signoff/swadec.toml |
 | `make read_fast` and the other bench names | One bench at `CORNER` |
 | `make pattern_full` | The full two-mode pattern on every word, outside CI |
 | `make area` | Device area of every cell |
