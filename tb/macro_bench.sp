@@ -87,7 +87,7 @@ astim [rst_n req we mode addr0 addr1 addr2 addr3
 * Device bypass and the usual analog truncation tolerance (ngspice drops
 * trtol to 1 once XSPICE parts are present) cut the run time to 40%; read_fast
 * figures moved by under 0.3% at tt. The pulse breakpoints keep every clock
-* edge resolved, which a sine clock with these settings did not. Each deck
-* gives .tran a 0.5 ns longest step, because the 0.1 ns print step would
+* edge resolved, which a sine clock with these settings did not. Most decks
+* give .tran a 0.5 ns longest step, because the 0.1 ns print step would
 * otherwise cap every step between clock edges.
 .option num_threads=1 klu bypass=1 xtrtol=7
