@@ -1,7 +1,8 @@
 * pattern -- every word in fast mode, one row group in low power
-* One run at ss took 19 minutes on one thread, with seven other runs
-* sharing the machine, against the 8 minutes planned; the run is bound by
-* about 18 time steps a clock period on 2,700 devices.
+* One run at ss without mismatch took 11.2 minutes on one thread (673 s of
+* CPU, load average 2 to 4 on the 8-core machine), against the 8 minutes
+* planned. The run is bound by 25 to 33 time steps a clock period, most of
+* them at the breakpoints of the clock pulse.
 
 vclken clk_enable 0 {vdd}
 
