@@ -1,5 +1,5 @@
 * pattern_full -- pattern and complement on every word in both modes
-* Not part of CI; about 2.5 times the pattern bench.
+* Not part of CI; about five times the pattern bench.
 
 vclken clk_enable 0 {vdd}
 
