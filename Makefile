@@ -7,7 +7,7 @@ CONFIG  := signoff/swadec.toml
 CORNER  ?= tt
 VVP     := build/rtl/swadec_seq.vvp
 BENCHES := read_fast read_lp pattern power_fast power_lp standby
-BLOCKS  := dec_block dec_energy sa_offset column_rw seq_cosim
+BLOCKS  := dec_block dec_energy dec_trip sa_offset column_rw cell_margin seq_cosim
 VECTORS := $(BENCHES:%=build/vectors/%.json)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
@@ -64,10 +64,10 @@ signoff: all
 	signoff run signoff/dec_core.toml
 	signoff run $(CONFIG)
 
-$(BENCHES) $(BLOCKS): setup rtl vectors
+$(BENCHES) $(BLOCKS): all
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
-pattern_full: setup rtl build/vectors/pattern_full.json
+pattern_full: all build/vectors/pattern_full.json
 	signoff sim tb/long.toml pattern_full --corner $(CORNER)
 
 area: setup
