@@ -8,17 +8,20 @@ swadec 16 x 16 SRAM datasheet
 swadec is a 16-word by 16-bit single-port SRAM macro for SKY130, built from
 nfet_01v8 and pfet_01v8 devices, with a SystemVerilog sequencer that divides
 a 500 MHz clock into 2 ns slots. The row decoder precharges only the four
-decoder lines that share the address MSBs. A five-transistor amplifier on
-each line, enabled by the LSB code, restores the selected line to the
-decoder rail while the other lines of the group discharge. The word-line
-drivers are static NAND2 gates of the decoder line and an LSB-decoded word-line
-enable, so no word line opens during precharge. The columns hold a bitline
-precharge with equaliser, a cross-coupled write driver and a latch sense
-amplifier with an output latch that holds q until the next read.
+decoder lines that share the address MSBs, on one group wire. A
+five-transistor amplifier on each line, enabled by the line's own LSB
+column, restores the selected line to the decoder rail while the other lines
+of the group discharge. The word-line drivers are static NAND2 gates of the
+decoder line and an LSB-decoded word-line enable, so no word line opens
+during precharge. The columns hold a bitline precharge with equaliser, a
+cross-coupled write driver and a latch sense amplifier with an output latch
+that holds q until the next read.
 
-This is the first cut. Every figure in this datasheet is from the schematic
-with estimated wire loads (0.2 fF/um), and names the bench and corner of the
-run that made it. No block is drawn yet.
+The decoder core (the 16 rows with their group wires and columns) is drawn
+in Magic and every macro bench simulates its extracted netlist. The rest of
+the macro is simulated from the schematic with estimated wire loads (0.2
+fF/um). Every figure in this datasheet names the bench and corner of the run
+that made it, and says whether the decoder core in it was extracted.
 
 2 Pins
 ======
@@ -74,54 +77,56 @@ after their edge, and sae leaves a kit clock gate driven from the clock pin.
 =================
 
 The table gives each row of the specification with its worst figure over the
-corners that the row names, from one whole ``signoff run`` of the sign-off
-configuration in a clean clone. The corner names are those of the
-configuration: tt (1.8 V, 25 C), ss and fs (1.62 V, -40 C, high wires), ff
-and sf (1.98 V, 85 C, low wires). In the skewed corners the first letter is the
-NMOS. Every figure is from the schematic.
+corners that the row names, from one clean-clone CI run (``.ci/run`` at
+commit 9abcaee, ``signoff run`` of signoff/swadec.toml). The corner names are
+those of the configuration: tt (1.8 V, 25 C), ss and fs (1.62 V, -40 C, high
+wires), ff and sf (1.98 V, 85 C, low wires). In the skewed corners the first
+letter is the NMOS. Every macro run holds the extracted decoder core and the
+rest of the macro from the schematic. signoff's own table labels these rows
+"on the schematic", because the other cells are schematic.
 
 .. list-table::
    :header-rows: 1
 
    * - Row
      - Limit
-     - Worst figure (schematic)
+     - Worst figure
      - Range over corners
    * - Read access, fast mode
      - at most 7.5 ns at ss
-     - 7.03 ns at ss
-     - 6.50 ns (ff) to 7.03 ns (ss)
+     - 7.08 ns at ss
+     - 6.50 ns (ff) to 7.08 ns (ss)
    * - Read access, low-power mode
      - at most 12 ns at ss
-     - 11.02 ns at ss
-     - 10.50 ns (ff) to 11.02 ns (ss)
+     - 10.96 ns at ss
+     - 10.52 ns (ff) to 10.96 ns (ss)
    * - Bitline differential at sae, fast
      - at least 120 mV
-     - 1548 mV at ss
-     - 1548 to 1886 mV
+     - 1532 mV at fs
+     - 1532 to 1888 mV
    * - Bitline differential at sae, low power
      - at least 120 mV
-     - 1594 mV at ss
-     - 1594 to 1987 mV
+     - 1573 mV at fs
+     - 1573 to 1976 mV
    * - Pattern bit errors, tt without mismatch
      - 0
      - 0
-     -
+     - smallest bitline differential 1720 mV
    * - Pattern bit errors, five corners, 2 samples each
      - 0
      - 0
-     - smallest bitline differential 1114 mV (ss, sample 2)
+     - smallest bitline differential 1128 mV (fs, sample 1)
    * - Decoder energy, 1111 to 0000, against nor_dec
      - at most 40%
-     - 63.7% (374 fJ against 587 fJ, dec_ctl 271 fJ)
+     - 42.6% (250 fJ against 587 fJ), not met
      - tt only
    * - Supply power, fast mode, random reads and writes
      - at most 700 uW
-     - 318 uW
+     - 306 uW
      - tt only
    * - Supply power, low-power mode, random reads and writes
      - at most 150 uW
-     - 63.2 uW
+     - 60.9 uW
      - tt only
    * - Sense-amplifier offset, 3 sigma about the mean
      - at most 60 mV
@@ -129,7 +134,7 @@ NMOS. Every figure is from the schematic.
      - ss, 50 samples
    * - Standby current, VDD and VDDD (stretch)
      - at most 1 uA
-     - 5.96 uA (VDD 5.79 uA, VDDD 0.16 uA)
+     - 5.88 uA (VDD 5.79 uA, VDDD 0.09 uA), not met
      - ff only
 
 Access time from the edge that samples the address is 2 ns longer than the
@@ -138,42 +143,164 @@ every corner. The bitline differential is far above its limit because a read
 current of 97 uA at ss discharges the low bitline before sae.
 
 The figure shows a fast-mode read of word 0 after a read of word 15 (1111 to
-0000), from the read_fast run at tt on the schematic. The word line opens 1.2
-ns into slot 2 plus the decoder and driver delay, sae fires in the first half
-of slot 3, and q follows about 0.2 ns later.
+0000), from the read_fast run at tt of the same CI run. The word line opens
+1.2 ns into slot 2 plus the decoder and driver delay, sae fires in the first
+half of slot 3, and q follows about 0.2 ns later.
 
 .. figure:: plots/read_fast_tt.png
 
-   Fast-mode read at tt (read_fast, schematic).
+   Fast-mode read at tt (read_fast, decoder core extracted).
 
-The full two-mode pattern (``make pattern_full``: pattern and complement on
-every word, in fast mode and then in low-power mode, 128 accesses) is not part
-of CI. Its one run, at tt on the schematic with the first dec_ctl netlist
-(before the shared pre devices of design note 2.1), gave no bit error, a
-smallest bitline differential of 1726 mV at sae and one word line an access.
-It took 46 minutes on one thread with other runs on the machine.
+The pattern bench of CI writes and reads every word once in fast mode, and
+takes one row group (words 12 to 15) through low-power writes and reads with
+fast reads between them. The full two-mode pattern (``make pattern_full``:
+pattern and complement on every word, in fast mode and then in low-power mode,
+128 accesses) is not part of CI. Its one run so far was at tt on the first-cut
+decoder, before the decoder of Section 5, and gave no bit error, a smallest
+bitline differential of 1726 mV at sae and one word line an access. It has
+not been run on the present decoder.
 
-5 Block figures
+5 Decoder
+=========
+
+5.1 Operation
+-------------
+
+dec_ctl decodes the address into one wire for each MSB group and one column
+for each LSB code, and the drawn core holds the 16 rows. Row i belongs to
+group i/4 and code i%4. The table gives the controls.
+
+==========  ==========  ========================================  ======================
+Control     Per         Active                                    Toggles an access
+==========  ==========  ========================================  ======================
+gpd[g]      MSB group   low while dpre_b is low, group g only     one group wire
+lsb[j]      LSB code    high from slot 0 until ddis, code j only  one column
+==========  ==========  ========================================  ======================
+
+A row holds a precharge PMOS on gpd, a discharge NMOS on gpd in series with
+an NMOS on the amplifier output, and the line amplifier: a NAND2 of the line
+and its column, and a feedback PMOS from the column to the line. In precharge
+the four lines of the selected group charge from VDDD while the other twelve
+are held low. The selected line's column is high, so its amplifier trips as
+the line passes the trip point, turns off its own discharge path and ties the
+line to the column. When gpd rises the three other lines of the group, whose
+amplifiers are disabled by their low columns, discharge. When ddis rises the
+column falls, the amplifier releases the line and the discharge path clears
+it, so the end of an access needs no discharge wire.
+
+5.2 Energy
+----------
+
+The energy row compares the decoder with the NOR-precharge reference
+(nor_dec, schematic) on the 1111 to 0000 transition in low-power mode at tt,
+both driving the same word-line drivers and loads, each decoder on its own
+rail. dec_energy integrates supply current times voltage over the 25 slots
+from the edge that samples the new address, and meters the rows, the column
+drivers, the group drivers and the rest of dec_ctl on supplies of their own.
+The table gives the items from the dec_energy run at tt of the CI run of
+Section 4, with the core extracted and dec_ctl and nor_dec from the
+schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Energy
+     - Share of the reference
+   * - Rows: four lines precharged, the selected line restored, its amplifier
+     - 76.6 fJ
+     - 13.0%
+   * - Columns: the addressed code's column up and down, with its row loads
+     - 51.3 fJ
+     - 8.7%
+   * - Group wire: group 0's gpd down and up, with its row loads
+     - 34.9 fJ
+     - 5.9%
+   * - Rest of dec_ctl: address complements, phase nodes, gate internals
+     - 87.6 fJ
+     - 14.9%
+   * - Selective-precharge decoder, total
+     - 250.4 fJ
+     - 42.6%
+   * - NOR-precharge reference
+     - 587.3 fJ
+     - 100%
+
+The row is missed by 15 fJ, 2.6 points. The rows and the wires of the core are
+close to what their devices and the extracted wires need: the three lines
+that share the selected line's group charge to VDDD within the slot, and a
+weaker precharge device loads the group wire more than it saves (design
+notes 2.5). Of the rest of dec_ctl, the four address complements take
+about 52 fJ, because all four rise on this transition, and the precharge and
+discharge phase nodes, each with four gate loads, take about 38 fJ (a copy of
+the dec_energy deck with these inverters on supplies of their own, run once
+at tt and not kept). The reference pays for the same four complements. The
+drawn core brought gpd0 to about 1 fF over its estimate and the columns and
+lines below theirs (design notes 2.8). Closing the row
+needs about 15 fJ more, for example a drawn dec_ctl with shorter phase
+and complement wires than the estimates of 1.6 fF and 1.0 fF, or fewer gate
+loads on the two phase nodes.
+
+5.3 Drawn core
+--------------
+
+The core is 14.43 um wide and 44.18 um tall (637.5 um2), at the 2.72 um
+row pitch of the bitcell, with the rows mirrored about their shared rails.
+The eight vertical wires run on metal3 and metal4 over and beside the rows,
+and each group wire stops at its own group's top row. dec_ctl abuts below
+row 0 and stays schematic. The same CI run's ``signoff run`` of
+signoff/dec_core.toml (SIGNOFF PASS) gave zero DRC errors in the kit's KLayout deck and in Magic's
+rules, an LVS match of 128 devices, and no decoder line in the wrong state at
+the end of evaluate over every address in both modes at all five corners
+(dec_core: the selected line at least 1620 mV at ss and fs, every other line below 0.04 mV). The planted fault, which moves row 5's tap to the
+neighbouring column, fails LVS.
+
+The table gives the extracted wiring capacitance of the switching nets,
+summed over every capacitor that touches the net (signoff extract of
+dec_core, without device capacitance).
+
+=========  ======  ======  ======  ======  ======  ======  ======  ======  ======
+Net        gpd0    gpd1    gpd2    gpd3    lsb0    lsb1    lsb2    lsb3    dec[i]
+=========  ======  ======  ======  ======  ======  ======  ======  ======  ======
+fF         3.22    4.76    6.22    7.40    7.02    8.03    8.74    9.47    1.37
+Estimate   2.18    4.35    6.53    8.70    8.80    8.80    8.80    8.80    2.00
+=========  ======  ======  ======  ======  ======  ======  ======  ======  ======
+
+.. figure:: plots/dec_core_layout.png
+
+   Decoder core layout, rows 0 (bottom) to 15: the code columns over and to
+   the left of the rows, the group wires to their right, the supply straps
+   at the right edge (doc/plots/plot_dec_core.py from
+   build/layout/dec_core.gds).
+
+6 Block figures
 ===============
 
 The block benches give the design margins below, each against a design target
-rather than a limit of the specification, from the same run.
+rather than a limit of the specification, from the CI run of Section 4.
+dec_block simulates the extracted core with dec_ctl, the word-line drivers
+and their loads, and takes the trip point from a DC sweep of one schematic
+row. dec_trip sweeps one schematic row with mismatch.
 
 .. list-table::
    :header-rows: 1
 
    * - Quantity
      - Target
-     - Figure (schematic)
+     - Figure
      - Run
-   * - Selected line above trip point after one precharge slot
+   * - Line level above the trip point when one precharge slot ends
      - 210 mV
-     - 965 mV at ss, 1066 mV at sf
-     - dec_block, ss and sf
+     - 915 mV at ss, 799 mV at fs
+     - dec_block, ss and fs
    * - Line amplifier trip point above ground
-     - 300 mV at ff
-     - 806 mV at ff
-     - dec_block, ff
+     - 300 mV
+     - 829 mV at sf, 954 mV at ff
+     - dec_block, sf and ff
+   * - Line amplifier trip point, sigma
+     - 20 mV
+     - 18.8 mV
+     - dec_trip, ss, 30 samples
    * - Bitcell read current
      - 15 uA at ss
      - 97 uA at ss
@@ -181,13 +308,17 @@ rather than a limit of the specification, from the same run.
    * - Write from word-line rise
      - 0.5 ns at fs
      - 0.205 ns at fs
-     - column_rw, fs, run alone after the corner move of DR-17
+     - column_rw, fs
    * - Slot advances per clock in co-simulation
      - 1
      - 1, no glitch
      - seq_cosim, tt
 
-6 Array margins
+The line level is taken on a line of the selected group whose column is low,
+because the selected line's own amplifier lifts it as soon as it passes the
+trip point.
+
+7 Array margins
 ===============
 
 The cell's margins are quoted with mismatch, from the cell_margin bench on the
@@ -285,38 +416,42 @@ each corner.
 At fs the read current is 101.2 uA without mismatch and 89.8 to 99.4 uA over
 the three samples.
 
-7 Area
+8 Area
 ======
 
 The device area below is the sum of gate and diffusion areas from the
-schematic netlists (``make area``), not a drawn footprint.
+schematic netlists (``make area``), not a drawn footprint. The drawn decoder
+core itself occupies 14.43 um by 44.18 um (637.5 um2, Section 5.3).
 
 ==============  =====  ==========
 Cell            MOS    Active um2
 ==============  =====  ==========
 bitcell         6      2.45
 array           1536   627.9
-dec_row         9      2.89
-dec_ctl         140    42.9
-dec_sa          284    89.1
+dec_row         8      2.52
+dec_core        128    40.3
+dec_ctl         68     20.9
+dec_sa          196    61.1
 wl_driver       6      3.72
 wle_decode      36     17.8
 column          47     43.0
-swadec          2704   1481.6
+swadec          2616   1453.6
 nor_dec         130    45.1
 ==============  =====  ==========
 
-8 Open items
+9 Open items
 ============
 
 The macro has no feedback amplifier and no self-biased block, so no stability
 or start-up row applies.
 
-The whole clean-clone CI run, with the figures above, took 45 minutes on 8
-cores, over the 30 minutes planned. The pattern bench alone takes about 19
-minutes a run at ss (design note 4.2).
+The clean-clone CI run of Section 4 took 32 minutes on 8 cores, against the
+30 minutes planned, and 205 core-minutes of CPU, against the 120 planned. Its
+eleven pattern runs took about 122 core-minutes, at 10 to 12 minutes a run
+with other runs on the machine, against the 8 minutes planned (design note
+4.2). Neither target is met. One whole-macro run holds about 2.3 GB.
 
 signoff/pending lists every row that is not met and every part not built. The
-decoder energy ratio is not met. The energy model, the sequencer's Icarus
-bench and its routed flow, the drawn decoder core and three of the four
-planted faults are not built yet.
+decoder energy ratio is not met (42.6% against 40%). The energy model, the
+sequencer's Icarus bench and its routed flow, and the sequencer and model
+faults are not built yet. The standby stretch row is not met (5.88 uA at ff).

@@ -60,9 +60,10 @@ covers it.
      - high
      - Precharge, evaluate and discharge gated per MSB group; LSB columns
        static over an access; both decoders budgeted wire by wire.
-     - dec_energy at tt (row decoder_energy_ratio): 63.7%, not met. dec_ctl
-       alone draws 271 fJ of 374 fJ against 587 fJ for the reference. The
-       row is pending with its figure.
+     - dec_energy at tt (row decoder_energy_ratio): 63.7% in the first cut,
+       with dec_ctl drawing 271 fJ of 374 fJ against 587 fJ for the
+       reference. The revised decoder (DR-13) gives 42.6% with the core
+       extracted, not met, and the row is pending with its figure.
    * - DR-4
      - Default adc_bridge thresholds turned each clock edge into two Verilog
        edges, so the slot ring advanced twice per clock.
@@ -98,10 +99,12 @@ covers it.
      - pattern covers every word in fast mode and one row group in low
        power with mode changes, timed at ss; the full pattern is a make
        target.
-     - pattern at ss took 19 minutes on one thread with seven other runs on
-       the machine, against the 8 minutes planned, with no bit error. The
-       whole clean-clone CI run took 45 minutes on 8 cores, against 30
-       minutes planned. Neither target is met.
+     - The first pattern bench took 19 minutes at ss. The pattern bench now
+       runs 729 ns (40 accesses) and took 11.2 minutes at ss (673 s of CPU,
+       design note 4.2). The clean-clone CI run at commit 9abcaee took 32
+       minutes on 8 cores and 205 core-minutes of CPU, against 30 minutes
+       and 120 core-minutes; its eleven pattern runs took about 122
+       core-minutes. Neither target is met.
    * - DR-8
      - The standby row read all supplies, while the sequencer runs as RTL;
        the bitcells alone leak 0.5 to 0.8 uA at ff/85 C.
@@ -118,7 +121,10 @@ covers it.
      - The drawn core is all 16 mirrored rows with their column and group
        wires and taps, checked by DRC and LVS as a stack, and its extraction
        is what the macro and energy benches simulate.
-     - Not built yet: listed as dec_core in the pending list.
+     - signoff/dec_core.toml in the clean-clone CI run at commit 9abcaee:
+       SIGNOFF PASS, with zero DRC errors, an LVS match of 128 devices, no
+       line in the wrong state at five corners, and the planted tap fault
+       failing LVS. Every macro bench simulates the extracted core.
    * - DR-10
      - The read benches drive the clock gate straight from the bench clock,
        while clock-tree synthesis can put tree buffers ahead of it; two
@@ -155,10 +161,11 @@ covers it.
        pulsed column a code that also enables the line amplifier, no
        evaluate or discharge wire, and the predecode merged into the group
        and column gates. dec_energy prints each item on its own supply.
-     - dec_energy at tt (row decoder_energy_ratio), schematic with
-       estimated wire loads: 258 fJ, 44.0% (rows 86 fJ, columns 56 fJ,
-       group wires 29 fJ, the rest of dec_ctl 88 fJ). Three recorded
-       attempts on the revised decoder are in the design notes (2.5).
+     - dec_energy at tt (row decoder_energy_ratio) in the clean-clone CI run
+       at commit 9abcaee, core extracted: 250 fJ, 42.6% (rows 77 fJ,
+       columns 51 fJ, group wires 35 fJ, the rest of dec_ctl 88 fJ), not
+       met. On the schematic with estimated wires the same decoder gave
+       44.0%. The recorded attempts are design notes 2.5 and 2.8.
    * - DR-14
      - A precharge limiter between the switch and the line fills and
        empties its own channel every access, which costs more than the
@@ -168,8 +175,8 @@ covers it.
        VDDD. A weaker precharge PMOS was tried and drew more (design notes
        2.5).
      - dec_block (rows dec_line_margin at ss and fs, dec_trip_level at sf
-       and ff), schematic: margin 964 mV at ss and 896 mV at fs, trip point
-       740 mV at sf and 806 mV at ff.
+       and ff), core extracted, in the CI run: margin 915 mV at ss and 799
+       mV at fs, trip point 829 mV at sf and 954 mV at ff.
    * - DR-15
      - At the end of evaluate the discharge wire could rise while the
        evaluate wire and the feedback PMOS still held the line, feeding
@@ -197,11 +204,12 @@ covers it.
      - The lock puts fs at 1.62 V and -40 C and sf at 1.98 V and 85 C. The
        project rows follow: line margin at ss and fs, trip point at sf and
        ff, write time at fs.
-     - Every corner row runs at the corrected corners in the clean-clone
-       sign-off run.
+     - Every corner row ran at the corrected corners in the clean-clone CI
+       run at commit 9abcaee, the pattern among them, with no bit error.
 
 3 Review of the revised decoder row
-============================
+===================================
+
 The revised row was reviewed twice before it was built, each time by one
 reviewer given only the specification and the change. The first review
 read a row with one wire for precharge and discharge and an evaluate wire
@@ -234,8 +242,8 @@ gives what each review found and what was done with it.
        estimate, 286 fJ (48.7%) for the second row as measured.
      - medium, high
      - The predecode was merged into the group and column gates.
-     - dec_energy at tt: 44.0% on the schematic, not met. The row stays
-       pending until the extracted core is measured.
+     - dec_energy at tt: 44.0% on the schematic and 42.6% with the core
+       extracted (CI run at commit 9abcaee), not met. The row is pending.
    * - R1-3, R2-2
      - With sense enable leaving a flip-flop 1.2 ns after the 6 ns edge,
        fast-mode access would exceed its 7.0 ns budget.
@@ -244,10 +252,9 @@ gives what each review found and what was done with it.
        clock-gated pulse from the clock pin, armed one slot early (DR-2).
      - read_fast at ss with the revised decoder: 7.03 ns, bitline
        differential 1548 mV, one word line an access (schematic).
-=======
 
-4 Array corners and crossings
-=============================
+4 Corners and crossings
+=======================
 
 4.1 Corner move of DR-17
 ------------------------
@@ -259,7 +266,7 @@ without mismatch, gives a write of 0.205 ns from the word-line rise against
 0.5 ns and a read current of 101.2 uA against 15 uA. With three mismatch
 samples the write takes 0.196 to 0.209 ns. No change to the write path was
 needed. The read noise margin rows are at sf and ff and the write margin row
-at fs, with 40 samples (datasheet, Section 6).
+at fs, with 40 samples (datasheet, Section 7).
 
 4.2 Crossings
 -------------
@@ -413,3 +420,49 @@ sf with VDD at 1.62 V and 85 C (``signoff sim`` with ``--at vdd=1.62``, 40
 samples) gives a mean of 289.6 mV, a sigma of 19.1 mV and a lowest sample of
 255.3 mV, 15.2 sigma, the lowest read margin found. It is met with a wide
 margin and is listed here rather than kept as a row.
+
+4.3 Decoder crossings
+---------------------
+
+dec_block (the extracted core with dec_ctl, the word-line drivers and their
+loads) and dec_core (every address in both modes) ran once outside CI at the
+same six crossings, from scratch configurations under build/ that add these
+corners to signoff/swadec.toml and signoff/dec_core.toml, with the core of
+commit 9abcaee extracted. Every case was met. The core's capacitance comes
+from one extraction, so the four wire crossings give the same figures as
+their own process corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 40 30 16
+
+   * - Crossing
+     - dec_block
+     - dec_core
+     - Result
+   * - ss_hv
+     - line 1120 mV above a trip point of 860 mV, one word line an access,
+       no word line out of its slot
+     - no wrong line, selected line 1980 mV
+     - met
+   * - ff_lv
+     - line 830 mV above a trip point of 790 mV, one word line an access,
+       no word line out of its slot
+     - no wrong line, selected line 1620 mV
+     - met
+   * - ss_lowrc
+     - line 915 mV above a trip point of 705 mV, as at ss
+     - no wrong line, as at ss
+     - met
+   * - ff_highrc
+     - line 1026 mV above a trip point of 954 mV, as at ff
+     - no wrong line, as at ff
+     - met
+   * - fs_lowrc
+     - line 799 mV above a trip point of 821 mV, as at fs
+     - no wrong line, as at fs
+     - met
+   * - sf_highrc
+     - line 1151 mV above a trip point of 829 mV, as at sf
+     - no wrong line, as at sf
+     - met

@@ -28,26 +28,34 @@ low-power operation (an access every 25 slots, 20 MHz).
 
 ## Results
 
-The table gives the figures of the first cut from one whole `signoff run` of
-signoff/swadec.toml in a clean clone (`.ci/run`, verdict SIGNOFF OPEN). Every
-figure is from the schematic with estimated wire loads; no block is drawn yet,
-so none is from an extracted layout. The worst corner is named with each
-figure. The datasheet (doc/datasheet.rst) has the block figures.
+The table gives the figures from one clean-clone CI run (`.ci/run` at commit
+9abcaee, with an empty HOME). `signoff run` gave SIGNOFF PASS for
+signoff/dec_core.toml and SIGNOFF OPEN for signoff/swadec.toml, where only
+rows of signoff/pending fail. Every macro figure comes from a run that holds
+the extracted decoder core, with the rest of the macro from the schematic and
+estimated wire loads. The worst corner is named with each figure. The
+datasheet (doc/datasheet.rst) has the block figures and the decoder's energy
+breakdown.
 
 | Row | Limit | Figure, worst corner | Status |
 |---|---|---|---|
-| Read access, fast | at most 7.5 ns at ss | 7.03 ns at ss | met |
-| Read access, low power | at most 12 ns at ss | 11.02 ns at ss | met |
-| Bitline differential at sae, fast | at least 120 mV | 1548 mV at ss | met |
-| Bitline differential at sae, low power | at least 120 mV | 1594 mV at ss | met |
+| Read access, fast | at most 7.5 ns at ss | 7.08 ns at ss | met |
+| Read access, low power | at most 12 ns at ss | 10.96 ns at ss | met |
+| Bitline differential at sae, fast | at least 120 mV | 1532 mV at fs | met |
+| Bitline differential at sae, low power | at least 120 mV | 1573 mV at fs | met |
 | Pattern bit errors, tt | 0 | 0 | met |
 | Pattern bit errors, five corners, 2 mismatch samples | 0 | 0 | met |
-| Decoder energy, 1111 to 0000 | at most 40% | 63.7% at tt | not met, pending |
-| Supply power, fast | at most 700 uW | 318 uW at tt | met |
-| Supply power, low power | at most 150 uW | 63.2 uW at tt | met |
+| Decoder energy, 1111 to 0000 | at most 40% | 42.6% at tt | not met, pending |
+| Supply power, fast | at most 700 uW | 306 uW at tt | met |
+| Supply power, low power | at most 150 uW | 60.9 uW at tt | met |
 | Sense-amplifier offset, 3 sigma | at most 60 mV | 21.0 mV at ss, 50 samples | met |
-| Standby current (stretch) | at most 1 uA | 5.96 uA at ff | not met, stretch |
+| Decoder core: DRC, LVS, function at five corners | 0 errors, match, 0 wrong lines | 0, match, 0 | met |
+| Standby current (stretch) | at most 1 uA | 5.88 uA at ff | not met, stretch |
 | Energy model, sequencer bench and flow | | not built | pending |
+
+The CI run took 32 minutes on 8 cores and 205 core-minutes of CPU, against
+30 minutes and 120 core-minutes planned. One whole-macro ngspice run holds
+about 2.3 GB, so at most eight run at once.
 
 ## Set-up
 
@@ -58,14 +66,15 @@ the pattern bench at tt, and prints its result. The second runs the tests.
     make test
 
 Both build what they need first: a Python virtual environment from
-requirements.txt, the sequencer's Icarus image from rtl/, and the access
-vectors of the benches. `.ci/run` calls `make test` and then runs
+requirements.txt, the sequencer's Icarus image from rtl/, the access vectors
+of the benches, and (for `make pattern`) the decoder core's GDS from
+layout/dec_core.tcl. `.ci/run` calls `make test` and then runs
 `signoff run` on each configuration in signoff/.
 
 ## Required tools
 
-The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, the
-sky130A PDK under `$PDK_ROOT`, and `signoff`, the sign-off command of the
+The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Magic,
+netgen and KLayout, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the sign-off command of the
 project. `signoff` runs the benches at every corner and judges each figure
 against the limits. Only a run whose last line is `SIGNOFF PASS` is signed off.
 While rows stand in signoff/pending the verdict is `SIGNOFF OPEN`.
