@@ -21,7 +21,7 @@ Xgb_p2  drive_blb d_b   gb_m    VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4
 Xgb_n1  drive_blb d_b   VSS     VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xgb_n2  drive_blb wde_b VSS     VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* pull-downs, discharge 20 fF well inside the word-line rise at sf
+* pull-downs, discharge 20 fF well inside the word-line rise at fs
 Xpd_bl  bl      drive_bl  VSS   VSS sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435  as=0.435  pd=3.58 ps=3.58
 Xpd_blb blb     drive_blb VSS   VSS sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435  as=0.435  pd=3.58 ps=3.58
 
