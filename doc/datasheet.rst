@@ -78,7 +78,7 @@ after their edge, and sae leaves a kit clock gate driven from the clock pin.
 
 The table gives each row of the specification with its worst figure over the
 corners that the row names, from one clean-clone CI run (``.ci/run`` at
-commit 9abcaee, ``signoff run`` of signoff/swadec.toml). The corner names are
+commit 4f5e2bf, ``signoff run`` of signoff/swadec.toml). The corner names are
 those of the configuration: tt (1.8 V, 25 C), ss and fs (1.62 V, -40 C, high
 wires), ff and sf (1.98 V, 85 C, low wires). In the skewed corners the first
 letter is the NMOS. Every macro run holds the extracted decoder core and the
@@ -252,7 +252,7 @@ row 0 and stays schematic. The same CI run's ``signoff run`` of
 signoff/dec_core.toml (SIGNOFF PASS) gave zero DRC errors in the kit's KLayout deck and in Magic's
 rules, an LVS match of 128 devices, and no decoder line in the wrong state at
 the end of evaluate over every address in both modes at all five corners
-(dec_core: the selected line at least 1620 mV at ss and fs, every other line below 0.04 mV). The planted fault, which moves row 5's tap to the
+(dec_core: the selected line at least 1620 mV at ss and fs, every other line below 0.6 mV). The planted fault, which moves row 5's tap to the
 neighbouring column, fails LVS.
 
 The table gives the extracted wiring capacitance of the switching nets,
@@ -445,11 +445,11 @@ nor_dec         130    45.1
 The macro has no feedback amplifier and no self-biased block, so no stability
 or start-up row applies.
 
-The clean-clone CI run of Section 4 took 32 minutes on 8 cores, against the
-30 minutes planned, and 205 core-minutes of CPU, against the 120 planned. Its
-eleven pattern runs took about 122 core-minutes, at 10 to 12 minutes a run
-with other runs on the machine, against the 8 minutes planned (design note
-4.2). Neither target is met. One whole-macro run holds about 2.3 GB.
+The clean-clone CI run of Section 4 took 24 minutes on 8 cores, within the
+30 minutes planned, and 161 core-minutes of CPU, against the 120 planned. Its
+eleven pattern runs took about 99 core-minutes, at 8 to 10 minutes a run with
+other runs on the machine, against the 8 minutes planned (design note 4.2).
+The CPU target is not met. One whole-macro run holds about 2.3 GB.
 
 signoff/pending lists every row that is not met and every part not built. The
 decoder energy ratio is not met (42.6% against 40%). The energy model, the

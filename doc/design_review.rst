@@ -101,10 +101,10 @@ covers it.
        target.
      - The first pattern bench took 19 minutes at ss. The pattern bench now
        runs 729 ns (40 accesses) and took 11.2 minutes at ss (673 s of CPU,
-       design note 4.2). The clean-clone CI run at commit 9abcaee took 32
-       minutes on 8 cores and 205 core-minutes of CPU, against 30 minutes
-       and 120 core-minutes; its eleven pattern runs took about 122
-       core-minutes. Neither target is met.
+       design note 4.2). The clean-clone CI run at commit 4f5e2bf took 24
+       minutes on 8 cores and 161 core-minutes of CPU, against 30 minutes
+       and 120 core-minutes; its eleven pattern runs took about 99
+       core-minutes. The time target is met and the CPU target is not.
    * - DR-8
      - The standby row read all supplies, while the sequencer runs as RTL;
        the bitcells alone leak 0.5 to 0.8 uA at ff/85 C.
@@ -121,7 +121,7 @@ covers it.
      - The drawn core is all 16 mirrored rows with their column and group
        wires and taps, checked by DRC and LVS as a stack, and its extraction
        is what the macro and energy benches simulate.
-     - signoff/dec_core.toml in the clean-clone CI run at commit 9abcaee:
+     - signoff/dec_core.toml in the clean-clone CI run at commit 4f5e2bf:
        SIGNOFF PASS, with zero DRC errors, an LVS match of 128 devices, no
        line in the wrong state at five corners, and the planted tap fault
        failing LVS. Every macro bench simulates the extracted core.
@@ -162,7 +162,7 @@ covers it.
        evaluate or discharge wire, and the predecode merged into the group
        and column gates. dec_energy prints each item on its own supply.
      - dec_energy at tt (row decoder_energy_ratio) in the clean-clone CI run
-       at commit 9abcaee, core extracted: 250 fJ, 42.6% (rows 77 fJ,
+       at commit 4f5e2bf, core extracted: 250 fJ, 42.6% (rows 77 fJ,
        columns 51 fJ, group wires 35 fJ, the rest of dec_ctl 88 fJ), not
        met. On the schematic with estimated wires the same decoder gave
        44.0%. The recorded attempts are design notes 2.5 and 2.8.
@@ -205,7 +205,7 @@ covers it.
        project rows follow: line margin at ss and fs, trip point at sf and
        ff, write time at fs.
      - Every corner row ran at the corrected corners in the clean-clone CI
-       run at commit 9abcaee, the pattern among them, with no bit error.
+       run at commit 4f5e2bf, the pattern among them, with no bit error.
 
 3 Review of the revised decoder row
 ===================================
@@ -243,7 +243,7 @@ gives what each review found and what was done with it.
      - medium, high
      - The predecode was merged into the group and column gates.
      - dec_energy at tt: 44.0% on the schematic and 42.6% with the core
-       extracted (CI run at commit 9abcaee), not met. The row is pending.
+       extracted (CI run at commit 4f5e2bf), not met. The row is pending.
    * - R1-3, R2-2
      - With sense enable leaving a flip-flop 1.2 ns after the 6 ns edge,
        fast-mode access would exceed its 7.0 ns budget.
@@ -428,7 +428,8 @@ dec_block (the extracted core with dec_ctl, the word-line drivers and their
 loads) and dec_core (every address in both modes) ran once outside CI at the
 same six crossings, from scratch configurations under build/ that add these
 corners to signoff/swadec.toml and signoff/dec_core.toml, with the core of
-commit 9abcaee extracted. Every case was met. The core's capacitance comes
+commit 4f5e2bf extracted and the dec_core bench still at its earlier 20 ps
+longest step. Every case was met. The core's capacitance comes
 from one extraction, so the four wire crossings give the same figures as
 their own process corners.
 

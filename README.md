@@ -29,7 +29,7 @@ low-power operation (an access every 25 slots, 20 MHz).
 ## Results
 
 The table gives the figures from one clean-clone CI run (`.ci/run` at commit
-9abcaee, with an empty HOME). `signoff run` gave SIGNOFF PASS for
+4f5e2bf, with an empty HOME). `signoff run` gave SIGNOFF PASS for
 signoff/dec_core.toml and SIGNOFF OPEN for signoff/swadec.toml, where only
 rows of signoff/pending fail. Every macro figure comes from a run that holds
 the extracted decoder core, with the rest of the macro from the schematic and
@@ -53,8 +53,9 @@ breakdown.
 | Standby current (stretch) | at most 1 uA | 5.88 uA at ff | not met, stretch |
 | Energy model, sequencer bench and flow | | not built | pending |
 
-The CI run took 32 minutes on 8 cores and 205 core-minutes of CPU, against
-30 minutes and 120 core-minutes planned. One whole-macro ngspice run holds
+The CI run took 24 minutes on 8 cores and 161 core-minutes of CPU, against
+30 minutes and 120 core-minutes planned, so the CPU budget is not met; the
+eleven pattern runs take about 99 of those core-minutes. One whole-macro ngspice run holds
 about 2.3 GB, so at most eight run at once.
 
 ## Set-up
