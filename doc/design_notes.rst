@@ -302,6 +302,12 @@ drawn core, and notes 2.6 and 2.7 give layout check counts.
   that floor (note 4.6), so the next step is a sequencer clock that costs
   no analog breakpoints, which changes the co-simulation harness.
 
+  The estimate above was made before the array margin benches, the drawn
+  core and its own configuration joined CI. The clean-clone CI run at
+  commit 4f5e2bf, with all of them, took 24 minutes on 8 cores and 159
+  core-minutes of user CPU, of which the eleven pattern runs took about 99
+  (wall time of each run from its folder, 8 to 10 minutes a run).
+
 4.3 Crossing search that went back in time
   The first crossing search of swadec/macro.py started at the sample before
   the start time and could return a crossing earlier than the start, so a
