@@ -155,10 +155,11 @@ The pattern bench of CI writes and reads every word once in fast mode, and
 takes one row group (words 12 to 15) through low-power writes and reads with
 fast reads between them. The full two-mode pattern (``make pattern_full``:
 pattern and complement on every word, in fast mode and then in low-power mode,
-128 accesses) is not part of CI. Its one run so far was at tt on the first-cut
-decoder, before the decoder of Section 5, and gave no bit error, a smallest
-bitline differential of 1726 mV at sae and one word line an access. It has
-not been run on the present decoder.
+128 accesses) is not part of CI. Its run at tt on the present decoder
+(``make pattern_full`` at commit 030a707, core extracted) gave no bit error, a
+smallest bitline differential of 1720 mV at sae and one word line an access,
+and took 33 minutes on one thread alone on the machine. It has not been run
+at the other corners.
 
 5 Decoder
 =========
