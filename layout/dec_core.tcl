@@ -97,46 +97,29 @@ proc add_contact {type x y} {
     lappend contacts [list $type $x [mirror_y $y]]
 }
 
+# square pads of each contact: layer and half width (um)
+array set contact_pads {
+    mcon  {metal1 0.145 viali 0.085}
+    via1  {metal1 0.16 metal2 0.16 via1 0.13}
+    stack {metal1 0.16 metal2 0.16 viali 0.085 via1 0.13}
+    via2  {metal2 0.185 metal3 0.17 via2 0.14}
+    via3  {metal4 0.17 via3 0.16}
+    ptap  {psubdiff 0.205 metal1 0.145 psubdiffcont 0.085 viali 0.085}
+    ntap  {nsubdiff 0.205 metal1 0.145 nsubdiffcont 0.085 viali 0.085}
+}
+
 proc flush_contacts {} {
-    global contacts flip
+    global contacts contact_pads flip
     set keep $flip
     set flip 0
     foreach c $contacts {
         lassign $c type x y
-        switch $type {
-            mcon {
-                draw metal1 [expr {$x - 0.145}] [expr {$y - 0.145}] [expr {$x + 0.145}] [expr {$y + 0.145}]
-                draw viali  [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-            }
-            via1 {
-                draw metal1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-                draw metal2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-                draw via1   [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-            }
-            stack {
-                draw metal1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-                draw metal2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-                draw viali  [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-                draw via1   [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-            }
-            via3 {
-                draw metal4 [expr {$x - 0.17}] [expr {$y - 0.17}] [expr {$x + 0.17}] [expr {$y + 0.17}]
-                draw via3   [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-            }
-            via2 {
-                draw metal2 [expr {$x - 0.185}] [expr {$y - 0.185}] [expr {$x + 0.185}] [expr {$y + 0.185}]
-                draw metal3 [expr {$x - 0.17}]  [expr {$y - 0.17}]  [expr {$x + 0.17}]  [expr {$y + 0.17}]
-                draw via2   [expr {$x - 0.14}]  [expr {$y - 0.14}]  [expr {$x + 0.14}]  [expr {$y + 0.14}]
-            }
-            ptap - ntap {
-                set diff [expr {$type eq "ptap" ? "psubdiff" : "nsubdiff"}]
-                set cont [expr {$type eq "ptap" ? "psubdiffcont" : "nsubdiffcont"}]
-                draw $diff   [expr {$x - 0.205}] [expr {$y - 0.205}] [expr {$x + 0.205}] [expr {$y + 0.205}]
-                draw locali  [expr {$x - 0.085}] [expr {$y - 0.165}] [expr {$x + 0.085}] [expr {$y + 0.165}]
-                draw metal1  [expr {$x - 0.145}] [expr {$y - 0.145}] [expr {$x + 0.145}] [expr {$y + 0.145}]
-                draw $cont   [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-                draw viali   [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-            }
+        foreach {layer h} $contact_pads($type) {
+            draw $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+        }
+        # a tap's local interconnect is taller than its contact
+        if {$type eq "ptap" || $type eq "ntap"} {
+            draw locali [expr {$x - 0.085}] [expr {$y - 0.165}] [expr {$x + 0.085}] [expr {$y + 0.165}]
         }
     }
     set contacts {}
