@@ -11,6 +11,10 @@ BLOCKS  := dec_block dec_energy dec_trip sa_offset column_rw cell_margin seq_cos
 VECTORS := $(BENCHES:%=build/vectors/%.json)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
+# A whole-macro ngspice run holds 2.3 GB and is bound by memory, so its heap
+# asks for huge pages where the kernel offers them.
+export GLIBC_TUNABLES ?= glibc.malloc.hugetlb=1
+
 .PHONY: all setup rtl vectors layout netlists test signoff pattern_full area model_records \
         sae_path seq_power seq_bench $(BENCHES) $(BLOCKS)
 

@@ -558,6 +558,50 @@ drawn core, and notes 2.6 and 2.7 give layout check counts.
   delay would give up the per-pin delays of design note 3.10 for about 6%,
   so none of these is kept.
 
+4.11 Charge tolerance of the pattern bench and huge pages
+  A whole-macro run takes about five Newton iterations a time point, and
+  one iteration costs the same at every point because every device is
+  loaded, so the CPU time follows the iteration count. A run of read_fast
+  at tt cut to 40 ns took 3.1 iterations a point even with the clock
+  stopped, with and without the co-simulation's bridges, so the bridges
+  add no iterations. The charge tolerance does set the step: the kit's
+  small devices hold a few fC, below the default chgtol of 10 fC, which
+  then bounds their truncation error at every clock edge. The table gives
+  the pattern bench at tt without mismatch (CI deck, schematic with the
+  core extracted, one run each), with the time points and iterations that
+  ngspice counts.
+
+  ==============================  ===========  ==========  ==============
+  Options                         Time points  Iterations  Smallest split
+  ==============================  ===========  ==========  ==============
+  chgtol 2 fC (reference)         15,868       69,607      1741.4 mV
+  default (chgtol 10 fC)          10,127       49,905      1737.2 mV
+  chgtol 30 fC                    8,028        40,649      1737.3 mV
+  chgtol 50 fC                    7,224        38,084      1720.5 mV
+  chgtol 100 fC                   6,629        35,951      1704.9 mV
+  trtol 14                        8,342        42,022      1734.9 mV
+  chgtol 30 fC and trtol 14       6,979        37,158      1724.4 mV
+  ==============================  ===========  ==========  ==============
+
+  The pattern deck takes chgtol 30 fC, 19% fewer iterations at tt with the
+  split of the default run. With it, the first mismatch sample at ss, fs
+  and sf and the second at ff gave no bit error, with smallest splits of
+  1573.4, 1546.7, 1907.0 and 1891.9 mV against 1576.9, 1547.4, 1908.0 and
+  1897.9 mV in the CI run at commit 882c8bc, and 43,289 iterations at ss
+  against 53,152. The read and power decks keep the default, because
+  read_lp at ss moved from 11.011 to 11.129 ns with chgtol 30 fC and
+  power_lp at tt from 60.14 to 60.85 uW, while read_fast at ss stayed
+  within 0.2%.
+
+  The CPU time of one iteration grows by about a third when eight runs
+  share the machine (read_fast cut to 40 ns: 21.5 s alone, 23 to 30 s
+  each with eight at once), which points to memory, as each run holds
+  2.3 GB. With glibc's malloc asked for transparent huge pages
+  (GLIBC_TUNABLES=glibc.malloc.hugetlb=1), four such runs beside four
+  without took 22.7 to 23.8 s against 25.1 to 26.6 s, with the same
+  iteration counts, so the Makefile and .ci/run set it. It changes no
+  figure, and where the kernel offers no huge pages it does nothing.
+
 5 Energy model
 ==============
 
