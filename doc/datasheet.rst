@@ -123,7 +123,7 @@ crossing VDD/2, so access from the sampling edge is 4 ns longer.
 
 The table gives each row of the specification with its worst figure over the
 corners that the row names, from one clean-clone CI run (``.ci/run`` at
-commit 882c8bc, ``signoff run`` of signoff/swadec.toml). The corner names are
+commit d4963dc, ``signoff run`` of signoff/swadec.toml). The corner names are
 those of the configuration: tt (1.8 V, 25 C), ss and fs (1.62 V, -40 C, high
 wires), ff and sf (1.98 V, 85 C, low wires). In the skewed corners the first
 letter is the NMOS. Every macro run holds the extracted decoder core, the rest
@@ -209,7 +209,8 @@ these rows "on the schematic", because the other cells are schematic.
 
 The read and pattern benches give the figures below at every corner, from
 the same run. Access time is counted from the macro's slot-0 edge, and the
-smallest pattern split is the lower of the two mismatch samples.
+smallest pattern split is the lower of the two mismatch samples. The pattern
+deck runs with a 30 fC charge tolerance (design note 4.11).
 
 =====================================  ======  ======  ======  ======  ======
 Figure                                 tt      ss      ff      sf      fs
@@ -218,7 +219,7 @@ Read access, fast mode (ns)            6.68    7.04    6.49    6.52    6.80
 Read access, low power (ns)            10.62   11.01   10.49   10.51   10.83
 Bitline split at sae, fast (mV)        1751    1590    1961    1959    1579
 Bitline split at sae, low power (mV)   1741    1582    1899    1919    1559
-Smallest pattern split (mV)            1730    1577    1898    1908    1547
+Smallest pattern split (mV)            1734    1573    1892    1886    1546
 Word lines open in one access          1       1       1       1       1
 =====================================  ======  ======  ======  ======  ======
 
@@ -725,12 +726,12 @@ their recorded attempts. The decoder energy ratio is 42.6% against 40%
 -0.70 ns at ss_n40C_1v60 (Section 9.2, design notes 3.9 and 3.11). The
 standby stretch row is not met (5.88 uA at ff).
 
-The clean-clone CI run of Section 4 took 21.5 minutes on 8 cores, within the
-30 minutes planned, and 130 core-minutes of CPU (user and system), against
-the 120 planned, so the CPU target is not met. The eleven pattern runs took
-about 74 core-minutes, 6 to 7 minutes a run with eight runs on the machine
-(design note 4.10). On a 2-core machine the run would take about 70 minutes.
-One whole-macro run holds about 2.3 GB.
+The clean-clone CI run of Section 4 took 14 minutes on 8 cores and 88
+core-minutes of CPU (user and system), within the 30 minutes and 120
+core-minutes planned. The eleven pattern runs took about 44 core-minutes
+(design note 4.11). On a 2-core machine that CPU time alone comes to about
+45 minutes, and no such run was made. One whole-macro run holds about
+2.3 GB.
 
 The sequencer's power is a vectorless estimate (Section 9.2), and its
 testbench runs without gate delays, so the routed netlist itself is not

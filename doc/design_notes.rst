@@ -602,6 +602,15 @@ drawn core, and notes 2.6 and 2.7 give layout check counts.
   iteration counts, so the Makefile and .ci/run set it. It changes no
   figure, and where the kernel offers no huge pages it does nothing.
 
+  The clean-clone CI run at commit d4963dc, with both changes, took 14
+  minutes on 8 cores and 88 core-minutes of CPU (5214 s user, 79 s
+  system), against 123 at commit d0bade1, with a peak of 2.32 GB for one
+  run. The eleven pattern runs took 44 core-minutes, read_lp 8.4, power_lp
+  6.0, read_fast 4.7 (3.9 more in the wle_ungated fault) and power_fast
+  4.3. Every figure of spec/values.csv equals that of the run at d0bade1.
+  The pattern splits moved by 0.4% or less, except the second mismatch
+  sample at sf (1885.6 against 1914.3 mV), and no run had a bit error.
+
 5 Energy model
 ==============
 

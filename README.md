@@ -29,7 +29,7 @@ low-power operation (an access every 25 slots, 20 MHz).
 ## Results
 
 The table gives the figures from one clean-clone CI run (`.ci/run` at commit
-882c8bc, with an empty HOME). `signoff run` gave SIGNOFF PASS for
+d4963dc, with an empty HOME). `signoff run` gave SIGNOFF PASS for
 signoff/dec_core.toml and SIGNOFF OPEN for signoff/swadec.toml, where only
 rows of signoff/pending fail. Every macro figure comes from a run that holds
 the extracted decoder core, the rest of the macro from the schematic with
@@ -62,10 +62,11 @@ breakdown.
 | Planted faults (layout, circuit, model, sequencer) | each caught | each caught | met |
 | Standby current (stretch) | at most 1 uA | 5.88 uA at ff | not met, stretch |
 
-The CI run took 21.5 minutes on 8 cores and 130 core-minutes of CPU, against
-30 minutes and 120 core-minutes planned, so the CPU budget is not met; the
-eleven pattern runs take about 74 of those core-minutes. One whole-macro
-ngspice run holds about 2.3 GB, so at most eight run at once.
+The CI run took 14 minutes on 8 cores and 88 core-minutes of CPU (5214 s
+user and 79 s system), within the 30 minutes and 120 core-minutes planned.
+The eleven pattern runs take about 44 of those core-minutes. One whole-macro
+ngspice run holds about 2.3 GB (2.32 GB at the run's peak), so at most eight
+run at once.
 
 ## Set-up
 
