@@ -634,6 +634,12 @@ low-power mode) the same runs give 2662 failures (faults check of the same
 CI run). The runs have no gate delays, so recovery and removal on the
 synchronised reset are shown by the flow, not by the testbench.
 
+seq_flow runs the same testbench on the routed netlist that it has just
+written (6_final.v, with the sense-enable gate and its buffer), on the kit's
+functional cell models, which carry no delays. The CI run of Section 4 gave
+0 failures and 0 unknown output bits there too, over the same accesses and
+slot checks (project rows seq_routed_failures and seq_routed_unknowns).
+
 9.2 Routed flow
 ---------------
 
@@ -733,8 +739,10 @@ core-minutes planned. The eleven pattern runs took about 44 core-minutes
 45 minutes, and no such run was made. One whole-macro run holds about
 2.3 GB.
 
-The sequencer's power is a vectorless estimate (Section 9.2), and its
-testbench runs without gate delays, so the routed netlist itself is not
-simulated. Crossings of the analog corners with the other logic corner (for
-example ff at 1.62 V) were not run with the routed delays.
+The sequencer's power is a vectorless estimate (Section 9.2). The routed
+netlist runs through the testbench without gate delays (Section 9.1), so its
+timing rests on the flow's static timing alone. The read benches ran once
+outside CI at the four crossings of the analog corners with the other logic
+corner (for example ff at 1.62 V with the ss delays), and every row held
+(design review, Section 4.4).
 

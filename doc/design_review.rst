@@ -468,6 +468,29 @@ their own process corners.
      - no wrong line, as at sf
      - met
 
+4.4 Macro crossings with the routed delays
+------------------------------------------
+
+The co-simulation takes the routed delays of the logic corner that its
+supply picks, so a corner run at the other supply meets the other logic
+corner. read_fast and read_lp ran once outside CI at four such crossings
+(``signoff sim signoff/swadec.toml read_fast read_lp --corner ss --at
+vdd=1.98 --samples 0`` and the same for the others, at commit dabb9b8, core
+extracted, no mismatch). Each corner keeps its own temperature and wires.
+Every case met the read rows, with one word line an access and no bit
+error. The table names each crossing by its process corner, supply and
+logic corner of the delays, and gives the access time and bitline split of
+each mode.
+
+==================  =========  ==========  =========  ==========
+Crossing            Fast (ns)  Fast (mV)   Low (ns)   Low (mV)
+==================  =========  ==========  =========  ==========
+ss, 1.98 V, ff      6.65       1896        10.64      1880
+fs, 1.98 V, ff      6.52       1968        10.52      1936
+ff, 1.62 V, ss      6.68       1603        10.65      1565
+sf, 1.62 V, ss      6.79       1558        10.76      1530
+==================  =========  ==========  =========  ==========
+
 5 Reviews of the sequencer timing
 =================================
 

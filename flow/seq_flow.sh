@@ -33,6 +33,11 @@ SEQ_RESULTS=$results SEQ_REPORTS=$reports SEQ_SDC=$root/flow/swadec_seq.sdc \
 grep -q '^leakage_ff_uw = ' report.log || { tail -n 20 report.log >&2; fail "the timing report stopped early"; }
 grep -E '^[a-z_0-9]+ = ' report.log
 
+# Routed netlist through the sequencer testbench
+(cd "$root" && SIGNOFF_DIR=$work/routed_bench bash tb/seq_bench.sh --routed "$results/6_final.v") \
+    > routed_bench.log 2>&1 || { tail -n 20 routed_bench.log >&2; fail "the testbench on the routed netlist failed"; }
+sed -n 's/^\(failures\|unknown_outputs\) = /routed_\1 = /p' routed_bench.log
+
 # Copies for the benches
 python3 "$root/flow/gen_delays.py" report.log --out seq_delays.sp || fail "the delay generator failed"
 python3 "$root/flow/gen_sae_path.py" --netlist "$results/6_final.v" \

@@ -7,8 +7,21 @@ set -euo pipefail
 folder=${SIGNOFF_DIR:-build/seq_bench}
 mkdir -p "$folder"
 
-iverilog -g2012 -Wall -o "$folder/seq_bench.vvp" -s seq_bench \
-    rtl/swadec_seq.sv model/swadec_model.sv tb/sae_gate.sv tb/seq_bench.sv
+# Design under test
+# The RTL, or with --routed NETLIST the routed netlist of seq_flow on the
+# kit's functional cell models, which carry no delays.
+if [ "${1:-}" = "--routed" ]; then
+    netlist=${2:?seq_bench: --routed needs a netlist}
+    [ -f "$netlist" ] || { echo "seq_bench: no netlist $netlist" >&2; exit 1; }
+    cells=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+    design=(-DROUTED -DFUNCTIONAL "$cells/primitives.v" "$cells/sky130_fd_sc_hd.v" "$netlist")
+else
+    design=(-Wall rtl/swadec_seq.sv tb/sae_gate.sv)
+fi
+
+iverilog -g2012 -o "$folder/seq_bench.vvp" -s seq_bench \
+    "${design[@]}" model/swadec_model.sv tb/seq_bench.sv
+
 # Pin delays of the routed controls at ss and at ff
 delays="1.9 0.6"
 for delay in $delays; do

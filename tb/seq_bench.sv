@@ -37,6 +37,29 @@ module seq_bench;
     logic        dpre_b, ddis, wle, wde, sae_en, blpre_b, sae;
     logic [15:0] d, q;
 
+`ifdef ROUTED
+    // Routed netlist of seq_flow on the kit's cell models, whose own gate
+    // drives sae
+    swadec_seq_top sequencer (
+        .clk     (clk),
+        .rst_n   (rst_n),
+        .req     (req),
+        .we      (we),
+        .mode    (mode),
+        .addr    (addr),
+        .din     (din),
+        .a       (a),
+        .dpre_b  (dpre_b),
+        .ddis    (ddis),
+        .wle     (wle),
+        .wde     (wde),
+        .sae     (sae),
+        .blpre_b (blpre_b),
+        .d       (d)
+    );
+
+    assign sae_en = sequencer.sae_en;
+`else
     swadec_seq sequencer (
         .clk     (clk),
         .rst_n   (rst_n),
@@ -60,6 +83,7 @@ module seq_bench;
         .enable    (sae_en),
         .gated_clk (sae)
     );
+`endif
 
     // Pin delay
     // The routed controls reach the macro about one slot after their edge at
