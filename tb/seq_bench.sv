@@ -40,43 +40,11 @@ module seq_bench;
 `ifdef ROUTED
     // Routed netlist of seq_flow on the kit's cell models, whose own gate
     // drives sae
-    swadec_seq_top sequencer (
-        .clk     (clk),
-        .rst_n   (rst_n),
-        .req     (req),
-        .we      (we),
-        .mode    (mode),
-        .addr    (addr),
-        .din     (din),
-        .a       (a),
-        .dpre_b  (dpre_b),
-        .ddis    (ddis),
-        .wle     (wle),
-        .wde     (wde),
-        .sae     (sae),
-        .blpre_b (blpre_b),
-        .d       (d)
-    );
+    swadec_seq_top sequencer (.*);
 
     assign sae_en = sequencer.sae_en;
 `else
-    swadec_seq sequencer (
-        .clk     (clk),
-        .rst_n   (rst_n),
-        .req     (req),
-        .we      (we),
-        .mode    (mode),
-        .addr    (addr),
-        .din     (din),
-        .a       (a),
-        .dpre_b  (dpre_b),
-        .ddis    (ddis),
-        .wle     (wle),
-        .wde     (wde),
-        .sae_en  (sae_en),
-        .blpre_b (blpre_b),
-        .d       (d)
-    );
+    swadec_seq sequencer (.*);
 
     sae_gate gate (
         .clk       (clk),
