@@ -675,9 +675,13 @@ the co-simulation also takes its delays, the control pins follow the clock
 pin by 0.86 to 1.00 ns.
 
 The slack row is missed by 0.70 ns at ss on the enables of the request
-and data registers, where a flip-flop, a gate, a fan-out buffer and an
-enable multiplexer do not fit a 2 ns slot at ss_n40C_1v60. The attempts,
-which include clock-gated registers, are in design notes 3.9 and 3.11.
+and data registers, where a flip-flop (0.84 ns), a gate (0.36 ns), a
+fan-out buffer (0.36 ns) and an enable multiplexer (0.73 ns) do not fit a
+2 ns slot at ss_n40C_1v60. The ddis pin also misses its output check there
+by 0.05 ns (2.05 ns after the clock pin), while the other pins meet it by
+0.05 to 0.27 ns (OpenSTA on the routed netlist of the CI run at commit
+d4963dc). The attempts, which include clock-gated registers, are in design
+notes 3.9 and 3.11.
 The co-simulation takes each pin's routed delay at the logic corner that
 its supply picks (tb/seq_delays.sp) and the routed sense-enable path with
 its wires in transistors (tb/seq_sae_path.sp), both typed out by seq_flow
