@@ -123,7 +123,7 @@ crossing VDD/2, so access from the sampling edge is 4 ns longer.
 
 The table gives each row of the specification with its worst figure over the
 corners that the row names, from one clean-clone CI run (``.ci/run`` at
-commit d4963dc, ``signoff run`` of signoff/swadec.toml). The corner names are
+commit 4ad2a3a, ``signoff run`` of signoff/swadec.toml). The corner names are
 those of the configuration: tt (1.8 V, 25 C), ss and fs (1.62 V, -40 C, high
 wires), ff and sf (1.98 V, 85 C, low wires). In the skewed corners the first
 letter is the NMOS. Every macro run holds the extracted decoder core, the rest
@@ -736,9 +736,9 @@ their recorded attempts. The decoder energy ratio is 42.6% against 40%
 -0.70 ns at ss_n40C_1v60 (Section 9.2, design notes 3.9 and 3.11). The
 standby stretch row is not met (5.88 uA at ff).
 
-The clean-clone CI run of Section 4 took 14 minutes on 8 cores and 88
+The clean-clone CI run of Section 4 took 14 minutes on 8 cores and 86.5
 core-minutes of CPU (user and system), within the 30 minutes and 120
-core-minutes planned. The eleven pattern runs took about 44 core-minutes
+core-minutes planned. The eleven pattern runs took about 45 core-minutes
 (design note 4.11). On a 2-core machine that CPU time alone comes to about
 45 minutes, and no such run was made. One whole-macro run holds about
 2.3 GB.

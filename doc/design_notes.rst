@@ -610,6 +610,9 @@ drawn core, and notes 2.6 and 2.7 give layout check counts.
   4.3. Every figure of spec/values.csv equals that of the run at d0bade1.
   The pattern splits moved by 0.4% or less, except the second mismatch
   sample at sf (1885.6 against 1914.3 mV), and no run had a bit error.
+  The next clean-clone CI run (commit 4ad2a3a), which adds the testbench
+  on the routed netlist to seq_flow, took 14 minutes and 86.5
+  core-minutes with the same figures.
 
 5 Energy model
 ==============

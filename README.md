@@ -29,7 +29,7 @@ low-power operation (an access every 25 slots, 20 MHz).
 ## Results
 
 The table gives the figures from one clean-clone CI run (`.ci/run` at commit
-d4963dc, with an empty HOME). `signoff run` gave SIGNOFF PASS for
+4ad2a3a, with an empty HOME). `signoff run` gave SIGNOFF PASS for
 signoff/dec_core.toml and SIGNOFF OPEN for signoff/swadec.toml, where only
 rows of signoff/pending fail. Every macro figure comes from a run that holds
 the extracted decoder core, the rest of the macro from the schematic with
@@ -63,9 +63,9 @@ breakdown.
 | Planted faults (layout, circuit, model, sequencer) | each caught | each caught | met |
 | Standby current (stretch) | at most 1 uA | 5.88 uA at ff | not met, stretch |
 
-The CI run took 14 minutes on 8 cores and 88 core-minutes of CPU (5214 s
-user and 79 s system), within the 30 minutes and 120 core-minutes planned.
-The eleven pattern runs take about 44 of those core-minutes. One whole-macro
+The CI run took 14 minutes on 8 cores and 86.5 core-minutes of CPU (5111 s
+user and 77 s system), within the 30 minutes and 120 core-minutes planned.
+The eleven pattern runs take about 45 of those core-minutes. One whole-macro
 ngspice run holds about 2.3 GB (2.32 GB at the run's peak), so at most eight
 run at once.
 
