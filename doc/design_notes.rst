@@ -296,6 +296,14 @@ drawn core, and notes 2.6 and 2.7 give layout check counts.
   2.4 to 2.6 ns after the clock. The row stays open with these attempts
   and those of note 3.9.
 
+  The same row also hides a late output. OpenSTA on the routed netlist of
+  the CI run at commit d4963dc puts ddis at its pin 2.05 ns after the clock
+  pin at ss, 0.05 ns past its output check, because its flip-flop also
+  drives the ddis and blpre_b feedback inside the sequencer. The other
+  pins meet the check by 0.05 to 0.27 ns. A separate flip-flop for the pin
+  would mend it, and is not built, because it moves every routed delay
+  that the macro benches take.
+
 4 Benches
 =========
 
