@@ -16,7 +16,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 export GLIBC_TUNABLES ?= glibc.malloc.hugetlb=1
 
 .PHONY: all setup rtl vectors layout netlists test signoff pattern_full area model_records \
-        dec_compare gate_paths seq_power seq_bench $(BENCHES) $(BLOCKS)
+        dec_compare pin_load gate_paths seq_power seq_bench $(BENCHES) $(BLOCKS)
 
 all: setup rtl vectors layout
 
@@ -85,6 +85,10 @@ model_records: all
 # the decoder against nor_dec beside the energy row, outside CI
 dec_compare: all
 	signoff sim tb/long.toml dec_compare --corner $(CORNER)
+
+# the macro's input pin capacitance, which flow/swadec_seq.sdc takes at ss
+pin_load: all
+	signoff sim tb/long.toml pin_load --corner $(CORNER)
 
 # Vectorless power of the sequencer from the flow run of gate_paths
 seq_power:

@@ -199,3 +199,23 @@ figure leakage_ff_uw [expr {[lindex $power 2] * 1e6}]
 report_checks -path_delay max -corner slow -fields {slew cap fanout} -digits 3 -group_path_count 3 > $reports/seq_setup_ss.rpt
 report_checks -path_delay min -corner fast -digits 3 -group_path_count 3 > $reports/seq_hold_ff.rpt
 report_checks -path_delay min -corner slow -digits 3 -group_path_count 3 > $reports/seq_hold_ss.rpt
+
+# Slack with the macro's pin loads
+# Every output again carries its macro pin and route (macro_pins.tcl),
+# whatever load the constraints gave it, so loads set too light show here.
+# OpenSTA keeps the port load that it found when it reduced the parasitics,
+# so the SPEF is read again after the loads change.
+source [file join [file dirname $::env(SEQ_SDC)] macro_pins.tcl]
+foreach port [all_outputs] {
+    set_load [macro_load_pf $port] $port
+}
+read_spef $results/6_final.spef
+set setup_pins 1e9
+set hold_pins  1e9
+foreach corner {slow fast} {
+    set setup_pins [expr {min($setup_pins, [worst clk $corner max], [worst "path delay" $corner max],
+                              [worst asynchronous $corner max])}]
+    set hold_pins  [expr {min($hold_pins, [worst clk $corner min], [worst asynchronous $corner min])}]
+}
+figure setup_slack_pin_load_ns $setup_pins
+figure hold_slack_pin_load_ns  $hold_pins

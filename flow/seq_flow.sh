@@ -30,7 +30,7 @@ echo "seq_flow: flow took $(( $(date +%s) - start )) s" >&2
 SEQ_RESULTS=$results SEQ_REPORTS=$reports SEQ_SDC=$root/flow/swadec_seq.sdc \
     openroad -no_splash -exit "$root/flow/report.tcl" > report.log 2>&1 \
     || { tail -n 20 report.log >&2; fail "the timing report failed"; }
-grep -q '^leakage_ff_uw = ' report.log || { tail -n 20 report.log >&2; fail "the timing report stopped early"; }
+grep -q '^hold_slack_pin_load_ns = ' report.log || { tail -n 20 report.log >&2; fail "the timing report stopped early"; }
 grep -E '^[a-z_0-9]+ = ' report.log
 
 # Routed netlist through the sequencer testbench
