@@ -30,9 +30,10 @@ export CORE_UTILIZATION = 35
 export PLACE_DENSITY    = 0.55
 
 # Ports
-# The outputs leave their flip-flops straight for the pins, because a port
-# buffer adds 0.3 ns at ss to every clock-to-output. The inputs keep their
-# buffers, which hold needs at ss behind the 0.8 ns tree.
+# The outputs get no port buffers, because one adds 0.3 ns at ss to every
+# clock-to-output. The resizer still buffers blpre_b and wde, whose macro
+# loads a dfrtp_1 drives too slowly. The inputs keep their buffers, which
+# hold needs at ss behind the 0.8 ns tree.
 export BUFFER_PORTS_ARGS = -inputs
 
 # Clock tree

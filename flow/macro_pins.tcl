@@ -23,8 +23,9 @@ array set ::macro_pin_ff {
 
 # Route to the macro
 # The outputs leave on all four sides of the sequencer's 81.5 um die, so
-# each pin is taken to run 100 um to its macro pin, which covers one from
-# the far side, at the wire rate of the macro's own estimates.
+# each is taken to run 100 um to its macro pin, about one side of the die
+# and the gap to the macro, at the rate of the macro's own wire estimates.
+# A longer route must be timed again.
 set ::macro_wire_um        100
 set ::macro_wire_ff_per_um 0.2
 

@@ -11,8 +11,6 @@ set input_min_ns   0.2
 set output_max_ns  0.0
 set sae_max_ns     1.0
 set wle_max_ns     1.0
-set sae_load_pf    0.13
-set pin_load_pf    0.02
 
 # Clock
 create_clock -name clk -period $period_ns [get_ports clk]
@@ -51,12 +49,16 @@ if { [llength $request_resets] > 0 } {
 }
 
 # Outputs to the macro
-# Every control must settle inside the slot that its edge opens. The ports
-# are not buffered, so each carries the load of the macro's pin buffer.
+# Every control must settle inside the slot that its edge opens. The macro
+# has no pin buffers, so each output drives the macro's own pin and its
+# route there (macro_pins.tcl).
+source [file join [file dirname $::env(SEQ_SDC)] macro_pins.tcl]
+foreach port [all_outputs] {
+    set_load [macro_load_pf $port] $port
+}
 set control_outputs [get_ports {a[*] dpre_b ddis wde blpre_b d[*]}]
 set_output_delay -max $output_max_ns -clock clk $control_outputs
 set_output_delay -min 0 -clock clk $control_outputs
-set_load $pin_load_pf $control_outputs
 
 # Address and data pins
 # a leaves at the sampling edge, one slot ahead of slot 0, behind the request
@@ -68,10 +70,6 @@ set_multicycle_path -setup 2 -to $request_outputs
 set_multicycle_path -hold 1 -to $request_outputs
 
 # Word-line and sense enables
-# wle and sae are gated clocks themselves. The sae load is 16 amplifiers at
-# 7.3 fF each (one sense_amp at ss, -40 C, 1.62 V in ngspice) plus 0.7 fF of
-# wire each. wle drives the four NAND3 gates of wle_decode.
-set_load $sae_load_pf [get_ports sae]
-set_load $pin_load_pf [get_ports wle]
+# wle and sae are gated clocks themselves.
 set_max_delay $sae_max_ns -from [get_ports clk] -to [get_ports sae]
 set_max_delay $wle_max_ns -from [get_ports clk] -to [get_ports wle]
