@@ -89,12 +89,13 @@ blpre_b low           4, 0                6 to 24, 0             low
 ====================  ==================  =====================  ==============
 
 dpre_b, ddis, wde and blpre_b leave flip-flops behind the clock tree, each
-of which drives only its pin, and reach the macro 1.78 to 1.88 ns after
-their edge at ss_n40C_1v60, 0.87 to 0.91 ns at tt_025C_1v80 and 0.58 to
-0.60 ns at ff_n40C_1v95 (seq_flow of the CI run of Section 4, routed
-netlist). wle and sae are pulses of the clock's high half from kit clock
-gates on the clock pin, ahead of the tree, armed one slot earlier, so they
-reach their pins 0.78 ns (wle) and 0.95 ns (sae) after their edge at ss.
+of which drives only its pin (blpre_b and wde through a buf_6), and reach
+the macro 1.86 to 1.99 ns after their edge at ss_n40C_1v60, 0.90 to 0.97 ns
+at tt_025C_1v80 and 0.60 to 0.64 ns at ff_n40C_1v95 (seq_flow of Section
+9.2, routed netlist, each pin loaded by the macro and a 100 um route). wle
+and sae are pulses of the clock's high half from kit clock gates on the
+clock pin, ahead of the tree, armed one slot earlier, so they reach their
+pins 0.81 ns (wle) and 0.98 ns (sae) after their edge at ss.
 The word line therefore opens early in slot 2 (slot 3 in low power),
 while the write drivers already hold the bitlines, and sae fires in the
 first half of slot 3 (slot 5).
@@ -104,8 +105,8 @@ sampling edge, which is the edge that opens the last slot of a running
 access (slot 4 in fast mode, slot 24 in low power), or any edge that sees
 req high while the sequencer is idle. Slot 0 of the new access is the next
 edge, so back-to-back accesses follow without an idle slot. ddis is high
-from the sampling edge, and the address reaches the decoder 0.53 ns (ss)
-and 0.18 ns (ff) after ddis and settles 0.82 ns (ss) and 1.62 ns (ff)
+from the sampling edge, and the address reaches the decoder 0.55 ns (ss)
+and 0.20 ns (ff) after ddis and settles 0.64 ns (ss) and 1.56 ns (ff)
 before dpre_b falls (seq_flow, same run), so the decoder sees a new
 address only while its lines are held low. The edge after the sampling
 edge takes no request, so a request raised after the sampling edge is
@@ -203,11 +204,11 @@ cells are schematic.
      - met
    * - Sequencer setup slack, slow and fast corners
      - at least 0
-     - +0.050 ns at ss_n40C_1v60
+     - +0.008 ns at ss_n40C_1v60
      - met
    * - Sequencer hold slack, slow and fast corners
      - at least 0
-     - +0.126 ns at ss_n40C_1v60
+     - +0.096 ns at ss_n40C_1v60
      - met
    * - Sequencer route and antenna violations
      - 0 and 0
@@ -742,60 +743,90 @@ at a 2.0 ns clock with a 5% derate, with the slow (ss_n40C_1v60) and fast
 arrive from host flip-flops 0.2 to 0.8 ns after the clock edge, every
 control must reach its pin before the next edge, addr and din are timed
 over two slots, and the paths from clk to sae and to wle are held within
-1.0 ns at ss. The output pins leave their flip-flops without port buffers,
-and the clock tree is built from clkbuf_16 with clusters of up to 100
-sinks. Hooks keep the four clock gates out of the tree builder: the wle
-and sae gates stay on the clock pin ahead of the tree, and the request
-gates are put on the leaf net that clocks sample_q. The resizer works to
-0.05 ns of setup and 0.1 ns of hold margin. rst_n is a false path into the
-synchroniser only, the release of the synchronised reset is timed for
-recovery at every register and for removal at every register but the 20
-request registers, whose gates stay shut at the releasing edge. The table
-gives the figures of the CI run of Section 4 (OpenSTA on the routed
-netlist).
+1.0 ns at ss. The macro has no pin buffers, so the SDC loads each output
+with the macro's pin capacitance and a 100 um route at 0.2 fF/um
+(flow/macro_pins.tcl), since the outputs leave on all four sides of the
+81.5 um die. A longer route must be timed again. The outputs
+get no port buffers, and the resizer puts a buf_6 behind the blpre_b and
+wde flip-flops for their loads. The clock tree is built from clkbuf_16
+with clusters of up to 100 sinks. Hooks keep the four clock gates out of
+the tree builder: the wle and sae gates stay on the clock pin ahead of the
+tree, and the request gates are put on the leaf net that clocks sample_q.
+The resizer works to 0.05 ns of setup and 0.1 ns of hold margin. rst_n is
+a false path into the synchroniser only, the release of the synchronised
+reset is timed for recovery at every register and for removal at every
+register but the 20 request registers, whose gates stay shut at the
+releasing edge.
+
+A pin's capacitance is the charge of its larger full-swing edge divided
+by the swing, at ss (1.62 V, -40 C), from tb/pin_load.sp (``make
+pin_load`` at commit b998708, the schematic macro with the decoder
+extracted). sae takes the larger of a pulse in idle and one with split
+bitlines. The table gives each pin and the load that the SDC sets.
+
+================  ===================  =====================
+Pin               Macro pin (fF)       With the route (fF)
+================  ===================  =====================
+blpre_b           44.6                 64.6
+wde               34.3                 54.3
+sae               128.2                148.2
+wle               4.6                  24.6
+dpre_b, ddis      1.6                  21.6
+a[0], a[1]        10.8, 11.2           30.8, 31.2
+a[2], a[3]        6.4, 6.3             26.4, 26.3
+d[15:0]           2.9                  22.9
+================  ===================  =====================
+
+The next table gives the figures of seq_flow at commit 7a159d1, run in a
+clean clone (OpenSTA on the routed netlist). seq_flow also times every
+output again with the loads of flow/macro_pins.tcl, whatever the SDC sets,
+and the project rows seq_setup_slack_pin_load and seq_hold_slack_pin_load
+hold that slack at 0 or more. It equals the setup and hold slack below.
 
 ====================================  ================  ================
 Figure                                ss_n40C_1v60      ff_n40C_1v95
 ====================================  ================  ================
-Setup slack                           +0.050 ns         +0.683 ns
-Hold slack                            +0.126 ns         +0.153 ns
-Recovery slack, synchronised reset    +0.507 ns         +1.539 ns
-Removal slack, synchronised reset     +0.451 ns         +0.203 ns
-Clock pin to wle                      0.78 ns           not reported
-Clock pin to sae                      0.95 ns           not reported
-Clock pin to dpre_b, ddis, wde,       1.78 to 1.88 ns   0.58 to 0.60 ns
+Setup slack                           +0.008 ns         +0.674 ns
+Hold slack                            +0.096 ns         +0.141 ns
+Recovery slack, synchronised reset    +0.541 ns         +1.550 ns
+Removal slack, synchronised reset     +0.454 ns         +0.214 ns
+Clock pin to wle                      0.81 ns           not reported
+Clock pin to sae                      0.98 ns           not reported
+Clock pin to dpre_b, ddis, wde,       1.86 to 1.99 ns   0.60 to 0.64 ns
 blpre_b
-Clock pin to a                        2.73 ns           0.88 ns
-Clock pin to d                        2.33 ns           0.74 ns
-Address after ddis, least             0.53 ns           0.18 ns
-Address before dpre_b, least          0.82 ns           1.62 ns
-Clock pin to wle_en at its gate       1.62 ns           0.51 ns
-Clock pin to sae_en at its gate       1.60 ns           0.51 ns
+Clock pin to a                        2.91 ns           0.94 ns
+Clock pin to d                        2.35 ns           0.76 ns
+Address after ddis, least             0.55 ns           0.20 ns
+Address before dpre_b, least          0.64 ns           1.56 ns
+Clock pin to wle_en at its gate       1.63 ns           0.52 ns
+Clock pin to sae_en at its gate       1.62 ns           0.51 ns
 ====================================  ================  ================
 
+Setup at ss is set by blpre_b, which reaches its pin 1.99 ns after the
+edge, and the sae path comes next at 0.975 ns against its 1.0 ns.
 Detailed routing leaves no DRC and no antenna violation. The flow took
-104 s on two threads. The cells take 2858 um2 in a 6642 um2 die, and their
-leakage at ff_n40C_1v95 from Liberty is 2.6 nW. At tt_025C_1v80, where the
+77 s on two threads. The cells take 2887 um2 in a 6642 um2 die, and their
+leakage at ff_n40C_1v95 from Liberty is 2.7 nW. At tt_025C_1v80, where the
 co-simulation also takes its delays, dpre_b, ddis, wde and blpre_b follow
-the clock pin by 0.87 to 0.91 ns, a by 1.33 ns and d by 1.13 ns.
+the clock pin by 0.90 to 0.97 ns, a by 1.41 ns and d by 1.14 ns.
 
 a and d are launched at the sampling edge and used one slot later (a by
 dpre_b at slot 0, d by wde at slot 1), so the SDC times them over two
 slots, with the order of a against ddis and dpre_b held by the two address
-rows above. The attempts that led here are design notes 3.12 to 3.18. The
+rows above. The attempts that led here are design notes 3.12 to 3.19. The
 co-simulation takes each pin's routed delay at the logic corner that its
 supply picks (tb/seq_delays.sp) and the routed wle and sae gate paths with
 their wires in transistors (tb/seq_gate_paths.sp), both typed out by
 seq_flow and checked against the committed copies in every CI run.
 
 The sequencer's power is an estimate from Liberty, not from a simulation.
-OpenSTA's report_power on the routed netlist of the CI run of Section 4
+OpenSTA's report_power on the routed netlist of the same seq_flow run
 (flow/power.tcl, which ``make seq_power`` runs), at tt_025C_1v80, with the
 clock at 500 MHz and the inputs toggling 0.2 times a cycle in fast mode and
-0.04 times in low-power mode, gives 2.61 mW in fast mode and 2.20 mW in
-low-power mode. With no access at all it gives 2.07 mW, drawn by the clock
+0.04 times in low-power mode, gives 2.67 mW in fast mode and 2.21 mW in
+low-power mode. With no access at all it gives 2.06 mW, drawn by the clock
 tree and the flip-flops' clock pins. The sequencer therefore draws about
-eight times (fast) and 36 times (low power) the analog macro's supply power
+nine times (fast) and 36 times (low power) the analog macro's supply power
 of Section 4 (306 uW and 61.5 uW), and most of it is the 500 MHz clock, which
 runs whether or not an access is under way.
 
@@ -823,7 +854,7 @@ swadec          2616   1453.6
 nor_dec         130    45.1
 ==============  =====  ==========
 
-The routed sequencer takes 2858 um2 of standard cells in a 6642 um2 die
+The routed sequencer takes 2887 um2 of standard cells in a 6642 um2 die
 (seq_flow, Section 9.2).
 
 11 Open items

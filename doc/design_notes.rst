@@ -451,6 +451,22 @@ With no wires at all (``--schematic``) the rest of dec_ctl draws 64.0 fJ.
   only the lines of the addressed group are precharged. This is not
   changed. The wl_open rows count the word lines of every access.
 
+3.19 Output loads lighter than the macro's pins
+  The SDC loaded every control output with 0.02 pF, as for a pin buffer
+  that the macro does not have. blpre_b takes 44.6 fF and wde 34.3 fF at
+  ss (tb/pin_load.sp), each from a dfrtp_1. With those pins and a 100 um
+  route the committed routed netlist gave -0.365 ns of setup at
+  ss_n40C_1v60 (seq_flow at commit b998708), with blpre_b at its pin
+  2.36 ns after the edge. The benches did not show it, because the
+  co-simulation puts a kit buf_4 between each routed delay and the macro
+  pin. The SDC now loads each output with its pin and route
+  (flow/macro_pins.tcl), and the resizer puts a buf_6 behind blpre_b and
+  wde: +0.008 ns of setup and +0.096 ns of hold at ss (seq_flow at commit
+  7a159d1). A 50 um route gave +0.034 ns and +0.051 ns (a flow run of the
+  same sources, not kept). OpenSTA keeps the port load that it saw when
+  it reduced the parasitics, so a set_load after read_spef read 36 ps
+  light, and the report reads the SPEF again after its loads change.
+
 4 Benches
 =========
 

@@ -277,6 +277,13 @@ covers it.
        margin 915 mV at ss and 799 mV at fs, trip point 829 mV at sf;
        model error at most 1.78%, and the group precharge fault caught at
        58.0 fJ.
+   * - DR-22
+     - 0.02 pF on blpre_b and wde, against 44.6 and 34.3 fF, gave
+       -0.365 ns setup at ss.
+     - high
+     - Outputs loaded by their macro pins and 100 um routes (design note
+       3.19).
+     - seq_flow, commit 7a159d1: setup +0.008, hold +0.096 ns.
 
 3 Review of the revised decoder row
 ===================================

@@ -58,9 +58,9 @@ breakdown.
 | Sequencer testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | met |
 | Same testbench on the routed netlist (design target) | 0, 0 | 0, 0 | met |
 | Sequencer period, derate | 2.0 ns, at least 5% | 2.0 ns, 5% | met |
-| Sequencer setup slack | at least 0 | +0.050 ns at ss_n40C_1v60 | met |
-| Sequencer hold slack | at least 0 | +0.126 ns at ss_n40C_1v60 | met |
-| Address after ddis, before dpre_b (design target) | at least 0, 0 | 0.18 ns at ff, 0.82 ns at ss | met |
+| Sequencer setup slack, outputs loaded by the macro's pins | at least 0 | +0.008 ns at ss_n40C_1v60 | met |
+| Sequencer hold slack, same loads | at least 0 | +0.096 ns at ss_n40C_1v60 | met |
+| Address after ddis, before dpre_b (design target) | at least 0, 0 | 0.20 ns at ff, 0.64 ns at ss | met |
 | Word line ahead of sae at ss, fast and low power (design target) | at least 1 ns | 1.63 ns, 3.65 ns | met |
 | Sequencer route and antenna violations | 0, 0 | 0, 0 | met |
 | Drawn decoder: DRC, LVS, function at five corners | 0 errors, match, 0 wrong lines | 0, match, 0 | met |
