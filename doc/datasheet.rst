@@ -224,7 +224,8 @@ the same run. Access time is counted from the slot-0 edge, and access from
 the sampling edge one slot earlier. The word-line lead is the time from
 the word line crossing VDD/2 to sae crossing it. The smallest pattern split
 is the lower of the two mismatch samples. The pattern deck runs with a
-30 fC charge tolerance (design note 4.11).
+30 fC charge tolerance and a 0.1 ns longest step (design notes 4.11 and
+4.14).
 
 =====================================  ======  ======  ======  ======  ======
 Figure                                 tt      ss      ff      sf      fs

@@ -838,6 +838,38 @@ macro bench, starts with no CPU to spare.
   8.8 core-minutes over the budget come with the drawn decoder, and the
   budget stays missed.
 
+4.14 Bitcells flipped by a long time step
+  With the pin delays of note 3.19, the clean-clone CI run at commit
+  b574ba7 read one wrong bit in the pattern bench at ff, first mismatch
+  sample (word 3, bit 3). The cell had been written right and flipped
+  within one 0.25 ns time step just before the 204 ns clock edge, with its
+  word line at 0 V and its rails on ideal sources. With the default charge
+  tolerance the same sample flipped five cells of row 12 within one
+  0.245 ns step before the 496 ns edge, again with the word line shut. The
+  cell's read margin is about 300 mV at ff (cell_margin), so neither flip
+  is physical. Over such a step a cell's few fF tie it only weakly to its
+  last state, and Newton can settle it in the other one. The new delays
+  only moved the time points. The sample's deck, as signoff sim wrote it
+  at commit b574ba7 with the cell nodes saved, was run in ngspice with
+  signoff's start-up file (runs not kept). The table gives what each
+  setting gave over the whole pattern, with the CPU time of the two runs
+  made side by side.
+
+  ================  ============  ===========  ===========  ========
+  Charge tolerance  Longest step  Cell flips   Read errors  CPU
+  ================  ============  ===========  ===========  ========
+  30 fC             0.5 ns        203.6 ns     1            312 s
+  30 fC             0.1 ns        none         0            378 s
+  ================  ============  ===========  ===========  ========
+
+  A 0.25 ns longest step also read every word right, but the flips came
+  in steps of 0.245 and 0.25 ns, so the pattern deck takes 0.1 ns, which
+  costs about a fifth more CPU. Device bypass off, with the default charge
+  tolerance, also left row 12 as written over the first 500 ns, at half
+  again the CPU of the same run with bypass on. The read and power
+  decks were not changed, and no flip is known in them. pattern_full keeps
+  its 0.5 ns step and has not been run again.
+
 5 Energy model
 ==============
 

@@ -93,7 +93,7 @@ astim [rst_n req we mode addr0 addr1 addr2 addr3
 * trtol to 1 once XSPICE parts are present) cut the run time to 40%; read_fast
 * figures moved by under 0.3% at tt. The read decks give .tran a 0.25 ns
 * longest step, because 0.5 ns left the bitline split 1.8% low at ss. The
-* pattern, power_lp and standby decks, whose rows do not rest on the split,
-* take 0.5 ns, and power_fast keeps the 0.1 ns print step. The pattern
-* deck also sets its own charge tolerance.
+* power_lp and standby decks, whose rows do not rest on the split, take
+* 0.5 ns, and power_fast keeps the 0.1 ns print step. The pattern deck sets
+* its own charge tolerance and a 0.1 ns step.
 .option num_threads=1 klu bypass=1 xtrtol=7
