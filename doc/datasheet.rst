@@ -134,7 +134,7 @@ from the sampling edge is one slot (2 ns) longer.
 
 The table gives each row of the specification with its worst figure over the
 corners that the row names, from one clean-clone CI run (``.ci/run`` at
-commit 94ea60e, ``signoff run`` of signoff/swadec.toml). The corner names
+commit 44eb9f1, ``signoff run`` of signoff/swadec.toml). The corner names
 are those of the configuration: tt (1.8 V, 25 C), ss and fs (1.62 V, -40 C,
 high wires), ff and sf (1.98 V, 85 C, low wires). In the skewed corners the
 first letter is the NMOS. Every macro run holds the whole decoder extracted,
@@ -152,19 +152,19 @@ cells are schematic.
      - Status
    * - Read access, fast mode
      - at most 7.5 ns at ss
-     - 6.94 ns at ss
+     - 6.97 ns at ss
      - met
    * - Read access, low-power mode
      - at most 12 ns at ss
-     - 11.01 ns at ss
+     - 11.02 ns at ss
      - met
    * - Bitline differential at sae, fast
      - at least 120 mV
-     - 1558 mV at fs
+     - 1564 mV at fs
      - met
    * - Bitline differential at sae, low power
      - at least 120 mV
-     - 1534 mV at fs
+     - 1538 mV at fs
      - met
    * - Pattern bit errors, tt without mismatch
      - 0
@@ -184,7 +184,7 @@ cells are schematic.
      - met
    * - Supply power, low-power mode, random reads and writes
      - at most 150 uW
-     - 61.5 uW at tt
+     - 61.8 uW at tt
      - met
    * - Sense-amplifier offset, 3 sigma about the mean
      - at most 60 mV
@@ -230,15 +230,15 @@ is the lower of the two mismatch samples. The pattern deck runs with a
 =====================================  ======  ======  ======  ======  ======
 Figure                                 tt      ss      ff      sf      fs
 =====================================  ======  ======  ======  ======  ======
-Read access, fast mode (ns)            6.66    6.94    6.49    6.56    6.81
-Read access, low power (ns)            10.61   11.01   10.47   10.54   10.81
-Access from sampling, fast (ns)        8.66    8.94    8.48    8.56    8.81
-Access from sampling, low power (ns)   12.62   13.01   12.48   12.53   12.81
-Word-line lead, fast (ns)              1.78    1.62    1.86    1.84    1.73
-Word-line lead, low power (ns)         3.77    3.64    3.83    3.82    3.71
-Bitline split at sae, fast (mV)        1699    1585    1905    1906    1558
-Bitline split at sae, low power (mV)   1668    1565    1821    1853    1534
-Smallest pattern split (mV)            1665    1556    1803    1872    1524
+Read access, fast mode (ns)            6.67    6.97    6.49    6.54    6.81
+Read access, low power (ns)            10.62   11.02   10.49   10.54   10.82
+Access from sampling, fast (ns)        8.67    8.97    8.49    8.54    8.81
+Access from sampling, low power (ns)   12.63   13.02   12.50   12.54   12.82
+Word-line lead, fast (ns)              1.78    1.63    1.88    1.84    1.73
+Word-line lead, low power (ns)         3.75    3.64    3.82    3.78    3.70
+Bitline split at sae, fast (mV)        1699    1580    1908    1903    1564
+Bitline split at sae, low power (mV)   1669    1562    1814    1845    1538
+Smallest pattern split (mV)            1657    1558    1801    1837    1523
 Word lines open in one access          1       1       1       1       1
 =====================================  ======  ======  ======  ======  ======
 
@@ -783,6 +783,7 @@ clean clone (OpenSTA on the routed netlist). seq_flow also times every
 output again with the loads of flow/macro_pins.tcl, whatever the SDC sets,
 and the project rows seq_setup_slack_pin_load and seq_hold_slack_pin_load
 hold that slack at 0 or more. It equals the setup and hold slack below.
+The CI run of Section 4 gave the same figures.
 
 ====================================  ================  ================
 Figure                                ss_n40C_1v60      ff_n40C_1v95
@@ -828,7 +829,7 @@ clock at 500 MHz and the inputs toggling 0.2 times a cycle in fast mode and
 low-power mode. With no access at all it gives 2.06 mW, drawn by the clock
 tree and the flip-flops' clock pins. The sequencer therefore draws about
 nine times (fast) and 36 times (low power) the analog macro's supply power
-of Section 4 (306 uW and 61.5 uW), and most of it is the 500 MHz clock, which
+of Section 4 (306 uW and 61.8 uW), and most of it is the 500 MHz clock, which
 runs whether or not an access is under way.
 
 10 Area
@@ -869,21 +870,21 @@ with its recorded attempts: the decoder energy ratio is 49.4% against 40%
 with the whole decoder drawn and extracted (Section 5.2, design notes 2.5,
 2.8 and 2.9 to 2.12). The standby stretch row is not met (5.88 uA at ff).
 
-The clean-clone CI run of Section 4 took 25.6 minutes on 8 cores and 144.2
-core-minutes of CPU (8479 s user and 173 s system). The wall time is
+The clean-clone CI run of Section 4 took 26.2 minutes on 8 cores and 157.7
+core-minutes of CPU (9361 s user and 101 s system). The wall time is
 within the 30 minutes planned, and the CPU time is over the 120
-core-minutes planned. The eleven pattern runs took about 82 of them, and
-those started in the second half of the run took half as long again as the
-first ones with the same deck (design note 4.13). A second clean-clone run
-at commit 1c96ee2 gave the same figures in 22.5 minutes and 128.8
-core-minutes, still over the CPU budget. On a 2-core machine the CPU time
-alone comes to about 65 to 72 minutes, and no such run was made. One
-whole-macro run holds about 2.3 GB (2.34 GB at the run's peak).
+core-minutes planned. The eleven pattern runs took about 99 of them, a
+third more than in the run at commit b574ba7 with the same circuits,
+because the pattern deck now takes a 0.1 ns longest step (design note
+4.14). On a 2-core machine the CPU time alone comes to about 79 minutes,
+and no such run was made. One whole-macro run holds about 2.3 GB
+(2.34 GB at the run's peak).
 
 The sequencer's power is a vectorless estimate (Section 9.2). The routed
 netlist runs through the testbench without gate delays (Section 9.1), so its
 timing rests on the flow's static timing alone. The read benches ran once
 outside CI at the four crossings of the analog corners with the other logic
 corner (for example ff at 1.62 V with the ss delays), and every row held
-(design review, Section 4.4).
+(design review, Section 4.4). They ran with the routed delays of that
+time and have not been run again with those of Section 9.2.
 

@@ -868,7 +868,9 @@ macro bench, starts with no CPU to spare.
   tolerance, also left row 12 as written over the first 500 ns, at half
   again the CPU of the same run with bypass on. The read and power
   decks were not changed, and no flip is known in them. pattern_full keeps
-  its 0.5 ns step and has not been run again.
+  its 0.5 ns step and has not been run again. In the clean-clone CI run at
+  commit 44eb9f1 every pattern run read every word right, and the eleven
+  took 5926 s summed over their run folders against 4307 s at b574ba7.
 
 5 Energy model
 ==============

@@ -30,7 +30,7 @@ low-power operation (an access every 25 slots, 20 MHz).
 ## Results
 
 The table gives the figures from one clean-clone CI run (`.ci/run` at commit
-94ea60e, with an empty HOME). `signoff run` gave SIGNOFF PASS for
+44eb9f1, with an empty HOME). `signoff run` gave SIGNOFF PASS for
 signoff/dec_core.toml and SIGNOFF OPEN for signoff/swadec.toml, where only
 rows of signoff/pending fail. Every macro figure comes from a run that holds
 the whole decoder extracted, the rest of the macro from the schematic with
@@ -44,15 +44,15 @@ breakdown.
 
 | Row | Limit | Figure, worst corner | Status |
 |---|---|---|---|
-| Read access, fast | at most 7.5 ns at ss | 6.94 ns at ss | met |
-| Read access, low power | at most 12 ns at ss | 11.01 ns at ss | met |
-| Bitline differential at sae, fast | at least 120 mV | 1558 mV at fs | met |
-| Bitline differential at sae, low power | at least 120 mV | 1534 mV at fs | met |
+| Read access, fast | at most 7.5 ns at ss | 6.97 ns at ss | met |
+| Read access, low power | at most 12 ns at ss | 11.02 ns at ss | met |
+| Bitline differential at sae, fast | at least 120 mV | 1564 mV at fs | met |
+| Bitline differential at sae, low power | at least 120 mV | 1538 mV at fs | met |
 | Pattern bit errors, tt | 0 | 0 | met |
 | Pattern bit errors, five corners, 2 mismatch samples | 0 | 0 | met |
 | Decoder energy, 1111 to 0000 | at most 40% | 49.4% at tt | not met, pending |
 | Supply power, fast | at most 700 uW | 306 uW at tt | met |
-| Supply power, low power | at most 150 uW | 61.5 uW at tt | met |
+| Supply power, low power | at most 150 uW | 61.8 uW at tt | met |
 | Sense-amplifier offset, 3 sigma | at most 60 mV | 21.0 mV at ss, 50 samples | met |
 | Energy model against transistors | at most 15% | 1.78% at fs | met |
 | Sequencer testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | met |
@@ -61,23 +61,19 @@ breakdown.
 | Sequencer setup slack, outputs loaded by the macro's pins | at least 0 | +0.008 ns at ss_n40C_1v60 | met |
 | Sequencer hold slack, same loads | at least 0 | +0.096 ns at ss_n40C_1v60 | met |
 | Address after ddis, before dpre_b (design target) | at least 0, 0 | 0.20 ns at ff, 0.64 ns at ss | met |
-| Word line ahead of sae at ss, fast and low power (design target) | at least 1 ns | 1.63 ns, 3.65 ns | met |
+| Word line ahead of sae at ss, fast and low power (design target) | at least 1 ns | 1.63 ns, 3.64 ns | met |
 | Sequencer route and antenna violations | 0, 0 | 0, 0 | met |
 | Drawn decoder: DRC, LVS, function at five corners | 0 errors, match, 0 wrong lines | 0, match, 0 | met |
 | Planted faults (layout, circuit, model, sequencer) | each caught | each caught | met |
 | Standby current (stretch) | at most 1 uA | 5.88 uA at ff | not met, stretch |
 
-The CI run took 25.6 minutes on 8 cores and 144.2 core-minutes of CPU (8479
-s user and 173 s system). The wall time is within the 30 minutes planned,
+The CI run took 26.2 minutes on 8 cores and 157.7 core-minutes of CPU (9361
+s user and 101 s system). The wall time is within the 30 minutes planned,
 but the CPU time is not within the 120 core-minutes. The eleven pattern runs
-took about 82 of those core-minutes, and the pattern runs started in the
-second half of the run took 519 to 586 s each against 354 to 373 s for the
-first ones with the same deck (design note 4.13). A second clean-clone run,
-at commit 1c96ee2, gave every figure of the first again in 22.5 minutes and
-128.8 core-minutes (7572 s user and 158 s system), with no such slowdown,
-so the CPU time is still over its budget. One whole-macro ngspice
-run holds about 2.3 GB (2.34 GB at the run's peak), so at most eight run at
-once.
+took about 99 of those core-minutes, since the pattern deck now takes a
+0.1 ns longest step (design note 4.14). On a 2-core machine the CPU time
+alone comes to about 79 minutes. One whole-macro ngspice run holds about
+2.3 GB (2.34 GB at the run's peak), so at most eight run at once.
 
 ## Set-up
 
@@ -134,4 +130,5 @@ While rows stand in signoff/pending the verdict is `SIGNOFF OPEN`.
 | `make model` | The energy model's fit and check at `CORNER` |
 | `make model_records` | Long address streams through the model, outside CI |
 | `make dec_compare` | The decoder against nor_dec on the five transitions, with nor_dec's wires at the extracted rate and the lines alone, outside CI |
+| `make pin_load` | The macro's input pin capacitance at `CORNER` (ss for the sequencer's constraints), outside CI |
 | `make area` | Device area of every cell |
