@@ -454,7 +454,8 @@ With no wires at all (``--schematic``) the rest of dec_ctl draws 64.0 fJ.
 3.19 Output loads lighter than the macro's pins
   The SDC loaded every control output with 0.02 pF, as for a pin buffer
   that the macro does not have. blpre_b takes 44.6 fF and wde 34.3 fF at
-  ss (tb/pin_load.sp), each from a dfrtp_1. With those pins and a 100 um
+  ss (``make pin_load`` at commit b998708, schematic macro with the decoder
+  extracted), each from a dfrtp_1. With those pins and a 100 um
   route the committed routed netlist gave -0.365 ns of setup at
   ss_n40C_1v60 (seq_flow at commit b998708), with blpre_b at its pin
   2.36 ns after the edge. The benches did not show it, because the
@@ -849,8 +850,9 @@ macro bench, starts with no CPU to spare.
   cell's read margin is about 300 mV at ff (cell_margin), so neither flip
   is physical. Over such a step a cell's few fF tie it only weakly to its
   last state, and Newton can settle it in the other one. The new delays
-  only moved the time points. The sample's deck, as signoff sim wrote it
-  at commit b574ba7 with the cell nodes saved, was run in ngspice with
+  only moved the time points. The sample's deck (schematic macro with the
+  decoder extracted), as signoff sim wrote it at commit b574ba7 with the
+  cell nodes saved, was run in ngspice with
   signoff's start-up file (runs not kept). The table gives what each
   setting gave over the whole pattern, with the CPU time of the two runs
   made side by side.

@@ -4,8 +4,9 @@
 
 # Pin capacitance
 # The charge of the larger full-swing edge into the macro, divided by the
-# swing, at ss (1.62 V, -40 C), from tb/pin_load.sp (make pin_load). The
-# d pins are 16 copies of d0's column. sae is the larger of its idle and
+# swing, at ss (1.62 V, -40 C), from tb/pin_load.sp (make pin_load at
+# commit b998708, schematic macro with the decoder extracted). The d pins
+# are 16 copies of d0's column. sae is the larger of its idle and
 # split-bitline pulses.
 array set ::macro_pin_ff {
     blpre_b  44.6
